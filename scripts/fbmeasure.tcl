@@ -1,0 +1,293 @@
+# Measurement procedures for the fantail-bias benches
+
+namespace eval fb {
+    variable nominal 250e-9
+}
+
+# Tables written by ngspice wrdata with wr_vecnames and wr_singlescale
+proc fb::read_table {path} {
+    if {![file exists $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path row $row has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$path row $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        incr row
+    }
+    return $columns
+}
+
+proc fb::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name"
+    }
+    return [dict get $table $name]
+}
+
+proc fb::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc fb::min_max {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set low [lindex $values 0]
+    set high $low
+    foreach value $values {
+        if {$value < $low} {set low $value}
+        if {$value > $high} {set high $value}
+    }
+    return [list $low $high]
+}
+
+# Linear interpolation of y at x over a monotonic x
+proc fb::value_at {xs ys x} {
+    set n [llength $xs]
+    if {$n == 0 || $n != [llength $ys]} {
+        error "value_at needs equal, non-empty lists"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]
+        set x1 [lindex $xs $i]
+        if {($x - $x0) * ($x - $x1) <= 0 && $x0 != $x1} {
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "x = $x lies outside the data"
+}
+
+# Worst error of any current from the nominal, in percent
+proc fb::worst_error_pct {currents {nominal ""}} {
+    if {$nominal eq ""} {
+        set nominal $fb::nominal
+    }
+    set worst 0.0
+    foreach current $currents {
+        set error [expr {abs($current - $nominal) / $nominal * 100.0}]
+        if {$error > $worst} {set worst $error}
+    }
+    return $worst
+}
+
+# Own power: the vdd pin's current less what the sources hand out, in uW
+proc fb::own_power_uw {vdd vdd_current source_currents} {
+    set delivered 0.0
+    foreach current $source_currents {
+        set delivered [expr {$delivered + $current}]
+    }
+    return [expr {$vdd * ($vdd_current - $delivered) * 1e6}]
+}
+
+# Box temperature coefficient in ppm/C, referred to the mean over the sweep
+proc fb::box_tc_ppm {temps currents} {
+    lassign [fb::min_max $temps] t_low t_high
+    if {$t_high <= $t_low} {
+        error "temperature sweep has no span"
+    }
+    lassign [fb::min_max $currents] i_low i_high
+    set i_mean [fb::mean $currents]
+    if {$i_mean <= 0} {
+        error "mean current is not positive"
+    }
+    return [expr {($i_high - $i_low) / ($i_mean * ($t_high - $t_low)) * 1e6}]
+}
+
+# Line sensitivity in %/V, referred to the current at the nominal supply
+proc fb::line_pct_per_v {vdds currents {v_nominal 1.2}} {
+    lassign [fb::min_max $vdds] v_low v_high
+    if {$v_high <= $v_low} {
+        error "supply sweep has no span"
+    }
+    lassign [fb::min_max $currents] i_low i_high
+    set i_nominal [fb::value_at $vdds $currents $v_nominal]
+    if {$i_nominal <= 0} {
+        error "current at the nominal supply is not positive"
+    }
+    return [expr {($i_high - $i_low) / $i_nominal / ($v_high - $v_low) * 100.0}]
+}
+
+# Supply rejection as fractional current change over fractional supply change
+proc fb::psr {vdds currents {v_nominal 1.2}} {
+    return [expr {[fb::line_pct_per_v $vdds $currents $v_nominal] / 100.0 * $v_nominal}]
+}
+
+# Largest change over a compliance sweep, in percent of the mean
+proc fb::change_pct {currents} {
+    lassign [fb::min_max $currents] i_low i_high
+    set i_mean [fb::mean $currents]
+    if {$i_mean <= 0} {
+        error "mean current is not positive"
+    }
+    return [expr {($i_high - $i_low) / $i_mean * 100.0}]
+}
+
+# Unbiased spread of a sample about its mean, in percent (s / c4)
+proc fb::spread_pct {values} {
+    set n [llength $values]
+    if {$n < 2} {
+        error "spread needs two values or more"
+    }
+    set m [fb::mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $m) ** 2}]
+    }
+    set s [expr {sqrt($sum / ($n - 1))}]
+    set c4 [expr {sqrt(2.0 / ($n - 1)) * exp([fb::log_gamma [expr {$n / 2.0}]] - [fb::log_gamma [expr {($n - 1) / 2.0}]])}]
+    return [expr {$s / $c4 / $m * 100.0}]
+}
+
+# Lanczos log-gamma, good to 1e-10 for the small arguments used here
+proc fb::log_gamma {x} {
+    set g 7
+    set coefficients {0.99999999999980993 676.5203681218851 -1259.1392167224028
+        771.32342877765313 -176.61502916214059 12.507343278686905
+        -0.13857109526572012 9.9843695780195716e-6 1.5056327351493116e-7}
+    if {$x < 0.5} {
+        return [expr {log(acos(-1) / abs(sin(acos(-1) * $x))) - [fb::log_gamma [expr {1.0 - $x}]]}]
+    }
+    set x [expr {$x - 1.0}]
+    set a [lindex $coefficients 0]
+    set t [expr {$x + $g + 0.5}]
+    for {set i 1} {$i < 9} {incr i} {
+        set a [expr {$a + [lindex $coefficients $i] / ($x + $i)}]
+    }
+    return [expr {0.5 * log(2 * acos(-1)) + ($x + 0.5) * log($t) - $t + log($a)}]
+}
+
+# Settling after a ramp: the time after ramp_end from which every value stays
+# within tol_pct of its final (last) value. Empty when a final value is below
+# the live threshold, so a dead or half-started block gives no figure.
+proc fb::settle_us {times waves ramp_end tol_pct live_min} {
+    set worst 0.0
+    foreach wave $waves {
+        if {[llength $wave] != [llength $times]} {
+            error "waveform and time base differ in length"
+        }
+        set final [lindex $wave end]
+        if {$final < $live_min} {
+            return ""
+        }
+        set last_out $ramp_end
+        foreach t $times value $wave {
+            if {abs($value - $final) > $final * $tol_pct / 100.0 && $t > $last_out} {
+                set last_out $t
+            }
+        }
+        set settle [expr {($last_out - $ramp_end) * 1e6}]
+        if {$settle > $worst} {set worst $settle}
+    }
+    return $worst
+}
+
+# Crossings of the loop gain with unity. A lone crossing going up gives no value.
+proc fb::crossings {gains} {
+    set count 0
+    set last_direction ""
+    set previous [lindex $gains 0]
+    foreach gain [lrange $gains 1 end] {
+        if {($previous - 1.0) * ($gain - 1.0) < 0 || ($gain == 1.0 && $previous != 1.0)} {
+            incr count
+            set last_direction [expr {$gain < $previous ? "down" : "up"}]
+        }
+        set previous $gain
+    }
+    if {$count == 1 && $last_direction eq "up"} {
+        return ""
+    }
+    return $count
+}
+
+# Output windows: sinks from 0.35 V to vdd, sources from 0 to vdd - 0.35 V
+proc fb::outside_window {vdd sink_nodes source_nodes} {
+    set bad {}
+    set i 0
+    foreach v $sink_nodes {
+        if {$v < 0.35 || $v > $vdd} {lappend bad "sink $i at $v V"}
+        incr i
+    }
+    set i 0
+    foreach v $source_nodes {
+        if {$v < 0.0 || $v > $vdd - 0.35} {lappend bad "source $i at $v V"}
+        incr i
+    }
+    return $bad
+}
+
+proc fb::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Successive approximation of a code whose measured value rises with the code.
+# measure is a command prefix called with a code; returns the code whose value
+# lies nearest the target.
+proc fb::trim_search {measure target bits} {
+    set code 0
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[{*}$measure $trial] <= $target} {
+            set code $trial
+        }
+    }
+    set below [{*}$measure $code]
+    if {$code < (1 << $bits) - 1} {
+        set above [{*}$measure [expr {$code + 1}]]
+        if {abs($above - $target) < abs($below - $target)} {
+            incr code
+        }
+    }
+    return $code
+}
+
+# A deck with every .include of a project file written in place, so that it
+# runs from any folder
+proc fb::inline_deck {path root} {
+    set channel [open [file join $root $path] r]
+    set text [read $channel]
+    close $channel
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included] && [file pathtype $included] eq "relative"} {
+            append out [fb::inline_deck $included $root] \n
+        } else {
+            append out $line \n
+        }
+    }
+    return $out
+}

@@ -1,0 +1,208 @@
+#!/usr/bin/env tclsh
+# Figures of one bench from the tables its deck wrote: measure.tcl BENCH [FOLDER]
+
+source [file join [file dirname [info script]] fbmeasure.tcl]
+
+set outputs {isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb}
+set sinks {isnk_lna isnk_mix isnk_vco isnk_bb}
+set sources {isrc_lna isrc_mix isrc_vco isrc_bb}
+
+# Half of 250 nA: below this the block counts as dead
+set live_min 125e-9
+
+# Columns as the decks write them with wrdata
+proc current {name} {return "i(vm_$name)"}
+proc node {name} {return "v(pin_$name)"}
+
+proc final_values {table columns} {
+    set values {}
+    foreach column $columns {
+        lappend values [lindex [fb::column $table $column] end]
+    }
+    return $values
+}
+
+proc currents {names} {lmap name $names {current $name}}
+
+proc scale {table} {
+    return [fb::column $table [lindex [dict keys $table] 0]]
+}
+
+proc report_nodes {table} {
+    global sinks sources
+    set vdd [lindex [fb::column $table v(vdd)] end]
+    set sink_nodes [final_values $table [lmap name $sinks {node $name}]]
+    set source_nodes [final_values $table [lmap name $sources {node $name}]]
+    foreach name [concat $sinks $sources] v [concat $sink_nodes $source_nodes] {
+        fb::figure v_$name $v
+    }
+    return [fb::outside_window $vdd $sink_nodes $source_nodes]
+}
+
+proc bench_function {folder} {
+    global outputs sources
+    set table [fb::read_table [file join $folder function.dat]]
+    set currents [final_values $table [currents $outputs]]
+    foreach name $outputs value $currents {
+        fb::figure ${name}_na [expr {$value * 1e9}]
+    }
+    set bad [report_nodes $table]
+    if {[llength $bad] == 0} {
+        fb::figure error_pct [fb::worst_error_pct $currents]
+    } else {
+        puts "outside the compliance window: [join $bad {, }]"
+    }
+    set vdd [lindex [fb::column $table v(vdd)] end]
+    set vdd_current [lindex [fb::column $table -i(vsupply)] end]
+    fb::figure own_uw [fb::own_power_uw $vdd $vdd_current [final_values $table [currents $sources]]]
+}
+
+proc bench_startup {folder ramp_end} {
+    global outputs live_min
+    set table [fb::read_table [file join $folder startup.dat]]
+    set times [fb::column $table time]
+    set waves [lmap name $outputs {fb::column $table [current $name]}]
+    set finals [final_values $table [currents $outputs]]
+    lassign [fb::min_max $finals] smallest
+    fb::figure final_na [expr {$smallest * 1e9}]
+    set settle [fb::settle_us $times $waves $ramp_end 1.0 $live_min]
+    if {$settle ne ""} {
+        fb::figure settle_us $settle
+    } else {
+        puts "no settling time: an output ends below [expr {$live_min * 1e9}] nA"
+    }
+}
+
+proc all_live {table names} {
+    global live_min
+    foreach name $names {
+        lassign [fb::min_max [fb::column $table [current $name]]] low
+        if {$low < $live_min} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc bench_temperature {folder} {
+    global outputs
+    set table [fb::read_table [file join $folder temperature.dat]]
+    if {![all_live $table $outputs]} {
+        puts "no temperature coefficient: an output falls below half of 250 nA"
+        return
+    }
+    set temps [scale $table]
+    set worst 0.0
+    foreach name $outputs {
+        set tc [fb::box_tc_ppm $temps [fb::column $table [current $name]]]
+        if {$tc > $worst} {set worst $tc}
+    }
+    fb::figure tc_ppm $worst
+}
+
+proc bench_line {folder} {
+    global outputs
+    set table [fb::read_table [file join $folder line.dat]]
+    if {![all_live $table $outputs]} {
+        puts "no line figure: an output falls below half of 250 nA"
+        return
+    }
+    set vdds [fb::column $table v(vdd)]
+    set worst_line 0.0
+    set worst_psr 0.0
+    foreach name $outputs {
+        set currents [fb::column $table [current $name]]
+        set line [fb::line_pct_per_v $vdds $currents]
+        set psr [fb::psr $vdds $currents]
+        if {$line > $worst_line} {set worst_line $line}
+        if {$psr > $worst_psr} {set worst_psr $psr}
+        foreach v {1.08 1.2 1.32} {
+            fb::figure ${name}_na_at_[string map {. p} $v] [expr {[fb::value_at $vdds $currents $v] * 1e9}]
+        }
+    }
+    set vgr [fb::column $table v(xdut.vgr)]
+    fb::figure vgr_at_1p08 [fb::value_at $vdds $vgr 1.08]
+    fb::figure vgr_at_1p32 [fb::value_at $vdds $vgr 1.32]
+    fb::figure line_pct_per_v $worst_line
+    fb::figure psr $worst_psr
+}
+
+proc bench_compliance {folder} {
+    global sinks sources live_min
+    foreach group {sink source} names [list $sinks $sources] {
+        set table [fb::read_table [file join $folder $group.dat]]
+        set worst 0.0
+        set dead 0
+        foreach name $names {
+            set currents [fb::column $table [current $name]]
+            lassign [fb::min_max $currents] low
+            if {$low < $live_min} {set dead 1}
+            set change [fb::change_pct $currents]
+            if {$change > $worst} {set worst $change}
+        }
+        if {$dead} {
+            puts "no $group compliance figure: an output falls below half of 250 nA"
+        } else {
+            fb::figure ${group}_change_pct $worst
+        }
+    }
+}
+
+proc bench_mismatch {folder} {
+    global outputs sinks sources live_min
+    set table [fb::read_table [file join $folder mismatch.dat]]
+    set currents [final_values $table [currents $outputs]]
+    lassign [fb::min_max $currents] low
+    if {$low < $live_min} {
+        puts "no spread: an output is below half of 250 nA"
+        return
+    }
+    set mean [fb::mean $currents]
+    fb::figure mean_na [expr {$mean * 1e9}]
+    fb::figure spread_pct [fb::spread_pct $currents]
+    set sink_mean [fb::mean [final_values $table [currents $sinks]]]
+    set source_mean [fb::mean [final_values $table [currents $sources]]]
+    fb::figure sink_minus_source_pct [expr {($sink_mean - $source_mean) / $mean * 100.0}]
+}
+
+proc bench_loop {folder} {
+    set table [fb::read_table [file join $folder loop.dat]]
+    set forced [fb::column $table forced]
+    set returned [fb::column $table returned]
+    set gains {}
+    foreach f $forced r $returned {
+        if {$f >= 5e-9 && $f <= 150e-9} {
+            lappend gains [expr {$r / $f}]
+        }
+    }
+    if {[llength $gains] < 10} {
+        error "the sweep reaches fewer than 10 points between 5 and 150 nA"
+    }
+    lassign [fb::min_max $forced] low high
+    if {$low > 5e-9 || $high < 150e-9} {
+        error "the sweep does not span 5 to 150 nA"
+    }
+    set count [fb::crossings $gains]
+    if {$count ne ""} {
+        fb::figure crossings $count
+    } else {
+        puts "the only crossing goes up: no stable live point"
+    }
+}
+
+set bench [lindex $argv 0]
+set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_DIR)}]
+switch -- $bench {
+    function {bench_function $folder}
+    startup_fast {bench_startup $folder 10e-6}
+    startup_slow {bench_startup $folder 1e-3}
+    temperature {bench_temperature $folder}
+    line {bench_line $folder}
+    compliance {bench_compliance $folder}
+    mismatch {bench_mismatch $folder}
+    loop {bench_loop $folder}
+    default {
+        puts stderr "unknown bench '$bench'"
+        exit 2
+    }
+}

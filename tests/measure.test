@@ -1,0 +1,234 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts fbmeasure.tcl]
+set cases [file join $here cases]
+set measure [file join $here .. scripts measure.tcl]
+
+proc near {a b {tol 1e-9}} {
+    expr {abs($a - $b) <= $tol * max(abs($a), abs($b), 1e-30)}
+}
+
+# Synthetic ngspice tables, written where the test runs
+set scratch [file join [temporaryDirectory] fbmeasure_[pid]]
+file mkdir $scratch
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel [join $names "  "]
+    foreach row $rows {
+        puts $channel [join [lmap v $row {format %.9e $v}] "  "]
+    }
+    close $channel
+}
+set outputs {isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb}
+set current_names [lmap name $outputs {string cat "i(vm_" $name ")"}]
+set node_names [lmap name $outputs {string cat "v(pin_" $name ")"}]
+
+# Reading tables
+test read-good {columns by name, in order} -body {
+    set table [fb::read_table [file join $cases table_good.dat]]
+    list [dict keys $table] [fb::column $table i(vm_isnk_lna)]
+} -result {{temp-sweep i(vm_isnk_lna) v(pin_isnk_lna)} {2.50000000e-07 2.40000000e-07 2.60000000e-07}}
+
+test read-missing {a missing file fails} -body {
+    fb::read_table [file join $cases no_such.dat]
+} -returnCodes error -match glob -result {no data file*}
+
+test read-garbled {a non-number fails} -body {
+    fb::read_table [file join $cases table_garbled.dat]
+} -returnCodes error -match glob -result {*is not a number}
+
+test read-ragged {a short row fails} -body {
+    fb::read_table [file join $cases table_ragged.dat]
+} -returnCodes error -match glob -result {*has 1 fields, not 2}
+
+test read-header-only {a table with no rows fails} -body {
+    fb::read_table [file join $cases table_header_only.dat]
+} -returnCodes error -match glob -result {*no data rows}
+
+test column-missing {a missing column fails} -body {
+    fb::column [fb::read_table [file join $cases table_good.dat]] i(vm_isrc_bb)
+} -returnCodes error -result {no column i(vm_isrc_bb)}
+
+# Output error
+test error-worst-both-orders {the larger error wins in either order} -body {
+    list [near [fb::worst_error_pct {262.5e-9 240e-9}] 5.0] [near [fb::worst_error_pct {240e-9 262.5e-9}] 5.0]
+} -result {1 1}
+
+test error-factor-two {twice the nominal is 100%} -body {
+    fb::worst_error_pct {500e-9}
+} -result 100.0
+
+test error-dead {a dead block reads 100%} -body {
+    fb::worst_error_pct {0.0 0.0}
+} -result 100.0
+
+# Own power subtracts what the sources deliver
+test power-subtraction {1530 nA at the pin less 4 x 250 nA delivered} -body {
+    near [fb::own_power_uw 1.2 1530e-9 {250e-9 250e-9 250e-9 250e-9}] 0.636
+} -result 1
+
+# Box temperature coefficient
+test tc-linear {a 400 ppm/C straight line reads 400} -body {
+    set temps {0 10 20 30 40 50 60 70}
+    set currents [lmap t $temps {expr {100e-9 * (1 + 400e-6 * ($t - 35))}}]
+    near [fb::box_tc_ppm $temps $currents] 400.0 1e-6
+} -result 1
+
+test tc-reversed {the sweep order does not matter} -body {
+    set temps {70 60 50 40 30 20 10 0}
+    set currents [lmap t $temps {expr {100e-9 * (1 - 200e-6 * ($t - 35))}}]
+    near [fb::box_tc_ppm $temps $currents] 200.0 1e-6
+} -result 1
+
+test tc-no-span {a single temperature fails} -body {
+    fb::box_tc_ppm {27 27} {1e-7 1e-7}
+} -returnCodes error -result {temperature sweep has no span}
+
+# Line sensitivity and supply rejection
+test line-four {4 %/V about 1.2 V} -body {
+    set vdds {1.08 1.14 1.2 1.26 1.32}
+    set currents [lmap v $vdds {expr {250e-9 * (1 + 0.04 * ($v - 1.2))}}]
+    list [near [fb::line_pct_per_v $vdds $currents] 4.0 1e-6] [near [fb::psr $vdds $currents] 0.048 1e-6]
+} -result {1 1}
+
+test line-falling {a current that falls with supply reads positive} -body {
+    set vdds {1.08 1.2 1.32}
+    set currents [lmap v $vdds {expr {250e-9 * (1 - 0.02 * ($v - 1.2))}}]
+    near [fb::line_pct_per_v $vdds $currents] 2.0 1e-6
+} -result 1
+
+test value-outside {interpolation outside the data fails} -body {
+    fb::value_at {1.08 1.32} {1 2} 1.4
+} -returnCodes error -match glob -result {*outside the data}
+
+# Compliance and spread
+test change-pct {5 nA over a mean of 252.5 nA} -body {
+    list [near [fb::change_pct {250e-9 255e-9}] [expr {500.0 / 252.5}]] [near [fb::change_pct {255e-9 250e-9}] [expr {500.0 / 252.5}]]
+} -result {1 1}
+
+test spread-known {s / c4 / mean of 1 to 8} -body {
+    near [fb::spread_pct {1 2 3 4 5 6 7 8}] [expr {sqrt(6.0) / 0.9650304 / 4.5 * 100}] 1e-6
+} -result 1
+
+test spread-one {one value fails} -body {
+    fb::spread_pct {1.0}
+} -returnCodes error -result {spread needs two values or more}
+
+# Settling
+test settle-step {the later of two settling outputs, in either order} -body {
+    set times {}
+    for {set t 0} {$t <= 100} {incr t} {lappend times [expr {$t * 1e-6}]}
+    set early [lmap t $times {expr {$t < 30.5e-6 ? 100e-9 : 250e-9}}]
+    set late [lmap t $times {expr {$t < 50.5e-6 ? 100e-9 : 250e-9}}]
+    list [near [fb::settle_us $times [list $early $late] 10e-6 1.0 125e-9] 40.0] [near [fb::settle_us $times [list $late $early] 10e-6 1.0 125e-9] 40.0]
+} -result {1 1}
+
+test settle-dead {a dead output gives no settling time} -body {
+    set times {0 1e-5 2e-5}
+    fb::settle_us $times [list {0 1e-12 1e-12}] 1e-5 1.0 125e-9
+} -result {}
+
+test settle-length {a waveform of the wrong length fails} -body {
+    fb::settle_us {0 1e-5} [list {1e-7}] 0 1.0 125e-9
+} -returnCodes error -result {waveform and time base differ in length}
+
+# Loop crossings
+test crossings-down {one crossing going down} -body {
+    fb::crossings {1.5 1.2 0.9 0.7}
+} -result 1
+
+test crossings-up {a lone crossing going up gives no value} -body {
+    fb::crossings {0.5 0.8 1.2 1.5}
+} -result {}
+
+test crossings-three {three crossings count three} -body {
+    fb::crossings {1.5 0.8 1.3 0.7}
+} -result 3
+
+test crossings-none {no crossing counts zero} -body {
+    fb::crossings {0.5 0.6 0.7}
+} -result 0
+
+# Output windows
+test window-edges {a low sink and a high source are both caught} -body {
+    llength [fb::outside_window 1.08 {0.6 0.3 0.6 0.6} {0.2 0.2 0.8 0.2}]
+} -result 2
+
+test window-clean {outputs inside the windows pass} -body {
+    fb::outside_window 1.2 {0.6 0.6 0.6 0.6} {0.3 0.3 0.3 0.3}
+} -result {}
+
+# Trim search against a known monotonic code
+proc fake_output {code} {expr {170e-9 + 2.8e-9 * $code}}
+test trim-search {nearest code of a straight line} -body {
+    fb::trim_search fake_output 250e-9 6
+} -result 29
+
+proc fake_high {code} {expr {300e-9 + 1e-9 * $code}}
+test trim-search-floor {a block too strong for any code ends at 0} -body {
+    fb::trim_search fake_high 250e-9 6
+} -result 0
+
+# Whole bench measurements on synthetic tables
+test bench-temperature-dead {a dead sweep prints no temperature coefficient} -body {
+    set folder [file join $scratch dead]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 35 70} {lappend rows [concat $t [lrepeat 8 1e-12]]}
+    write_table [file join $folder temperature.dat] [concat temp-sweep $current_names] $rows
+    exec tclsh $measure temperature $folder
+} -match glob -result {no temperature coefficient*}
+
+test bench-temperature-live {a live sweep prints the worst output} -body {
+    set folder [file join $scratch live]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 35 70} {
+        set row [list $t]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row [expr {250e-9 * (1 + $k * 50e-6 * ($t - 35))}]}
+        lappend rows $row
+    }
+    write_table [file join $folder temperature.dat] [concat temp-sweep $current_names] $rows
+    exec tclsh $measure temperature $folder
+} -match regexp -result {^tc_ppm = 400\.?0*$}
+
+test bench-function {errors, nodes and own power from the last row} -body {
+    set folder [file join $scratch function]
+    file mkdir $folder
+    set currents {250e-9 250e-9 250e-9 240e-9 250e-9 250e-9 255e-9 250e-9}
+    set nodes {0.6 0.6 0.6 0.6 0.3 0.3 0.3 0.3}
+    write_table [file join $folder function.dat] [concat time -i(vsupply) v(vdd) $current_names $node_names] \
+        [list [concat 0 0 0 [lrepeat 16 0]] [concat 3e-4 1.53e-6 1.2 $currents $nodes]]
+    set out [exec tclsh $measure function $folder]
+    list [regexp -line {^error_pct = 4$} $out] [regexp -line {^own_uw = 0.63} $out]
+} -result {1 1}
+
+test bench-function-window {a sink below 0.35 V gives no error figure} -body {
+    set folder [file join $scratch window]
+    file mkdir $folder
+    write_table [file join $folder function.dat] [concat time -i(vsupply) v(vdd) $current_names $node_names] \
+        [list [concat 3e-4 1.53e-6 1.2 [lrepeat 8 250e-9] {0.2 0.6 0.6 0.6 0.3 0.3 0.3 0.3}]]
+    set out [exec tclsh $measure function $folder]
+    list [regexp -line {^error_pct} $out] [regexp {outside the compliance window: sink 0} $out]
+} -result {0 1}
+
+test bench-missing {a missing table fails the bench} -body {
+    exec tclsh $measure line [file join $scratch nowhere]
+} -returnCodes error -match glob -result {*no data file*}
+
+test bench-loop {the forced sweep must span 5 to 150 nA} -body {
+    set folder [file join $scratch loop]
+    file mkdir $folder
+    set rows {}
+    for {set k 1} {$k <= 40} {incr k} {
+        set forced [expr {$k * 2e-9}]
+        lappend rows [list $k $forced [expr {$forced * 1.2}]]
+    }
+    write_table [file join $folder loop.dat] {v-sweep forced returned} $rows
+    exec tclsh $measure loop $folder
+} -returnCodes error -match glob -result {*does not span 5 to 150 nA*}
+
+file delete -force $scratch
+cleanupTests

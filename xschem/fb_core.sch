@@ -83,8 +83,8 @@ N 700 -480 660 -480 {lab=vgn}
 C {lab_pin.sym} 660 -480 0 0 {name=l82 sig_type=std_logic lab=vgn}
 N 740 -480 780 -480 {lab=vss}
 C {lab_pin.sym} 780 -480 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {K = 8, V_X = U_T ln K plus a small DIBL term} 660 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -480 0 0 {name=MR l=44u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {K = 8 fingers of MN1, V_X = U_T ln K plus a small DIBL term} 660 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -480 0 0 {name=MR l=44u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1160 -510 1160 -540 {lab=vx}
 C {lab_pin.sym} 1160 -540 0 1 {name=l88 sig_type=std_logic lab=vx}
 N 1160 -450 1160 -420 {lab=vss}
@@ -93,8 +93,8 @@ N 1120 -480 1080 -480 {lab=vgr}
 C {lab_pin.sym} 1080 -480 0 0 {name=l92 sig_type=std_logic lab=vgr}
 N 1160 -480 1200 -480 {lab=vss}
 C {lab_pin.sym} 1200 -480 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {triode degeneration, long L gives it a lower V_T than MN3/MN4, which sets the TC zero} 1080 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -480 0 0 {name=MN3 l=12u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode degeneration; 44 um against 18 um of MN3/MN4 puts its V_T about 20 mV lower, which cancels the mobility term at typical} 1080 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -480 0 0 {name=MN3 l=18u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 -510 1580 -540 {lab=vgr}
 C {lab_pin.sym} 1580 -540 0 1 {name=l98 sig_type=std_logic lab=vgr}
 N 1580 -450 1580 -420 {lab=vm}
@@ -103,8 +103,8 @@ N 1540 -480 1500 -480 {lab=vgr}
 C {lab_pin.sym} 1500 -480 0 0 {name=l102 sig_type=std_logic lab=vgr}
 N 1580 -480 1620 -480 {lab=vss}
 C {lab_pin.sym} 1620 -480 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {self-cascode top, saturated, sets V_GR near 0.37 V} 1500 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -480 0 0 {name=MN4 l=12u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-cascode top, saturated; same width as MR so only length sets the V_T difference} 1500 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -480 0 0 {name=MN4 l=18u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2000 -510 2000 -540 {lab=vm}
 C {lab_pin.sym} 2000 -540 0 1 {name=l108 sig_type=std_logic lab=vm}
 N 2000 -450 2000 -420 {lab=vss}
@@ -113,7 +113,7 @@ N 1960 -480 1920 -480 {lab=vgr}
 C {lab_pin.sym} 1920 -480 0 0 {name=l112 sig_type=std_logic lab=vgr}
 N 2000 -480 2040 -480 {lab=vss}
 C {lab_pin.sym} 2040 -480 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {self-cascode bottom, triode, no supply node reaches its gate} 1920 -400 0 0 0.2 0.2 {}
+T {self-cascode bottom, triode; no supply node reaches its gate} 1920 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -480 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 -510 2420 -540 {lab=vcp}
 C {lab_pin.sym} 2420 -540 0 1 {name=l118 sig_type=std_logic lab=vcp}
@@ -133,8 +133,8 @@ N 280 -160 240 -160 {lab=vcp}
 C {lab_pin.sym} 240 -160 0 0 {name=l132 sig_type=std_logic lab=vcp}
 N 320 -160 360 -160 {lab=vdd}
 C {lab_pin.sym} 360 -160 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {weak diode, vcp sits 0.54 V below vdd so the mirror has 0.2 V of V_SD} 240 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MP7 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak diode, vcp sits about 0.6 V below vdd so the mirror keeps 0.25 V of V_SD} 240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MP7 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 740 -190 740 -220 {lab=vdd}
 C {lab_pin.sym} 740 -220 0 1 {name=l138 sig_type=std_logic lab=vdd}
 N 740 -130 740 -100 {lab=p7}
@@ -143,8 +143,8 @@ N 700 -160 660 -160 {lab=vgp}
 C {lab_pin.sym} 660 -160 0 0 {name=l142 sig_type=std_logic lab=vgp}
 N 740 -160 780 -160 {lab=vdd}
 C {lab_pin.sym} 780 -160 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {itrim copy, I_C} 660 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MC7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {itrim copy, I_C/2} 660 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MC7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1160 -190 1160 -220 {lab=p7}
 C {lab_pin.sym} 1160 -220 0 1 {name=l148 sig_type=std_logic lab=p7}
 N 1160 -130 1160 -100 {lab=itrim}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1080 -160 0 0 {name=l152 sig_type=std_logic lab=vcp}
 N 1160 -160 1200 -160 {lab=vdd}
 C {lab_pin.sym} 1200 -160 0 1 {name=l154 sig_type=std_logic lab=vdd}
 T {itrim cascode} 1080 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -160 0 0 {name=MP8 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -160 0 0 {name=MP8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 -190 1580 -220 {lab=vdd}
 C {lab_pin.sym} 1580 -220 0 1 {name=l158 sig_type=std_logic lab=vdd}
 N 1580 -130 1580 -100 {lab=p8}
@@ -163,8 +163,8 @@ N 1540 -160 1500 -160 {lab=vgp}
 C {lab_pin.sym} 1500 -160 0 0 {name=l162 sig_type=std_logic lab=vgp}
 N 1580 -160 1620 -160 {lab=vdd}
 C {lab_pin.sym} 1620 -160 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {icas copy, I_C/2} 1500 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -160 0 0 {name=MC8 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {icas copy, I_C/4} 1500 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -160 0 0 {name=MC8 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2000 -190 2000 -220 {lab=p8}
 C {lab_pin.sym} 2000 -220 0 1 {name=l168 sig_type=std_logic lab=p8}
 N 2000 -130 2000 -100 {lab=icas}
@@ -180,4 +180,4 @@ C {iopin.sym} -100 -720 0 0 {name=p2 lab=vgp}
 C {iopin.sym} -100 -680 0 0 {name=p3 lab=vgr}
 C {opin.sym} -100 -640 0 0 {name=p4 lab=itrim}
 C {opin.sym} -100 -600 0 0 {name=p5 lab=icas}
-T {fb_core: beta multiplier with triode NMOS degeneration (MR), I_C near 68 nA at typical} -100 -1030 0 0 0.3 0.3 {}
+T {fb_core: beta multiplier with a triode NMOS (MR) in place of the resistor, I_C near 133 nA at typical} -100 -1030 0 0 0.3 0.3 {}

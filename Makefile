@@ -1,0 +1,39 @@
+# fantail-bias: netlists, benches and checks
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := fb_core fb_startup fb_cascode_bias fb_trim fb_tree
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= typ_1p20V_27C
+
+.PHONY: all netlist function test check bench clean
+
+all: function
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+function: netlist
+	signoff sim signoff/fantail_bias.toml function --corner $(CORNER) > build/function.log 2>&1 || { cat build/function.log; exit 1; }
+	tclsh scripts/table.tcl build/function.log
+
+# One bench at one corner while designing: make bench BENCH=line CORNER=slow_1p08V_0C
+bench: netlist
+	signoff sim signoff/fantail_bias.toml $(BENCH) --corner $(CORNER)
+
+test:
+	tclsh tests/all.tcl
+
+check: test netlist
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

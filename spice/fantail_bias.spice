@@ -3,9 +3,9 @@
 .subckt fantail_bias vdd vss en trim0 trim1 trim2 trim3 trim4 trim5
 + isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb
 
-xcore vdd vss vgp vgr itrim icas fb_core
-xstartup en vdd vss vgp vgr fb_startup
-xcascode vdd vss icas vcn vcp fb_cascode_bias
+xcore vdd vss vgp vgr vcpc itrim vcn fb_core
+xstartup en vdd vss vgp vgr vcpc fb_startup
+xcascode vdd vss vcn vcp fb_cascode_bias
 xtrim vdd vss itrim iset vcn trim0 trim1 trim2 trim3 trim4 trim5 fb_trim
 xtree vdd vss iset vcn vcp isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb fb_tree
 
@@ -13,7 +13,7 @@ xtree vdd vss iset vcn vcp isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix 
 xw_vgp vgp vss cparasitic c=10f
 xw_vgr vgr vss cparasitic c=10f
 xw_itrim itrim vss cparasitic c=20f
-xw_icas icas vss cparasitic c=20f
+xw_vcpc vcpc vss cparasitic c=10f
 xw_vcn vcn vss cparasitic c=40f
 xw_vcp vcp vss cparasitic c=30f
 xw_iset iset vss cparasitic c=30f

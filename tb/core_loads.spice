@@ -2,9 +2,9 @@
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-xcore vdd 0 vgp vgr itrim_core icas fb_core
-xstartup en vdd 0 vgp vgr fb_startup
-xcascode vdd 0 icas vcn vcp fb_cascode_bias
+xcore vdd 0 vgp vgr vcpc itrim_core vcn fb_core
+xstartup en vdd 0 vgp vgr vcpc fb_startup
+xcascode vdd 0 vcn vcp fb_cascode_bias
 vm_itrim itrim_core itrim 0
 xtrim vdd 0 itrim iset vcn 0 0 0 0 0 vdd fb_trim
 viset iset 0 {vdd-0.55}

@@ -107,7 +107,7 @@ proc bench_line {folder} {
         puts "no line figure: an output falls below half of 250 nA"
         return
     }
-    set vdds [fb::column $table v(vdd)]
+    set vdds [scale $table]
     set worst_line 0.0
     set worst_psr 0.0
     foreach name $outputs {

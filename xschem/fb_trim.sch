@@ -14,7 +14,7 @@ C {lab_pin.sym} 240 -800 0 0 {name=l12 sig_type=std_logic lab=vdd}
 N 320 -800 360 -800 {lab=vss}
 C {lab_pin.sym} 360 -800 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {always-on switch, same drop as the legs, minimum area against gate tunneling} 240 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -800 0 0 {name=MCIN l=10u w=14.4u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -800 0 0 {name=MCIN l=10u w=14.7u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 740 -830 740 -860 {lab=sin}
 C {lab_pin.sym} 740 -860 0 1 {name=l18 sig_type=std_logic lab=sin}
 N 740 -770 740 -740 {lab=din}
@@ -23,8 +23,8 @@ N 700 -800 660 -800 {lab=vcn}
 C {lab_pin.sym} 660 -800 0 0 {name=l22 sig_type=std_logic lab=vcn}
 N 740 -800 780 -800 {lab=vss}
 C {lab_pin.sym} 780 -800 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {48 cascode units, same density as every leg} 660 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -800 0 0 {name=MNIN l=20u w=14.4u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {49 cascode units, same density as every leg} 660 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -800 0 0 {name=MNIN l=20u w=14.7u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1160 -830 1160 -860 {lab=din}
 C {lab_pin.sym} 1160 -860 0 1 {name=l28 sig_type=std_logic lab=din}
 N 1160 -770 1160 -740 {lab=vss}
@@ -33,7 +33,7 @@ N 1120 -800 1080 -800 {lab=vgt}
 C {lab_pin.sym} 1080 -800 0 0 {name=l32 sig_type=std_logic lab=vgt}
 N 1160 -800 1200 -800 {lab=vss}
 C {lab_pin.sym} 1200 -800 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {48 mirror units, 1.43 nA each} 1080 -720 0 0 0.2 0.2 {}
+T {49 mirror units; with itrim near 70 nA a unit carries 1.43 nA, so code 31.5 gives 125 nA} 1080 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -800 0 0 {name=MF l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 -830 1580 -860 {lab=vdd}
 C {lab_pin.sym} 1580 -860 0 1 {name=l38 sig_type=std_logic lab=vdd}

@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first circuit, with its cause and the fix that went in.
+
+Core temperature coefficient from a narrow self-cascode
+--------------------------------------------------------
+
+The first core had MN3/MN4 at 0.3 um width against an MR of 0.8 um. At typical the current drifted 370 ppm/C, but the fast corner gave 9600 ppm/C and the slow corner 1100 ppm/C. The device bench showed why: the threshold difference between the two geometries moved from -12 mV (tt) to -32 mV (ss) and +7 mV (ff), because the kit's corners scale the narrow-width term of the threshold. We now draw MR, MN3 and MN4 at nearly the same width (1.0 and 0.8 um) so that only length sets the threshold difference. The length term still scales with the corner (the corner libraries multiply it by 0.66 at ff), which leaves the fast corner as the open case for the core.
+
+Uncompensated drift is positive, not negative
+---------------------------------------------
+
+The plan expected a mobility exponent near 2.4, so that an uncompensated core would fall by about 1300 ppm/C. The device bench reads 1.99 at the maximum-gm point, and at the core's low overdrive the loop behaves as if the exponent were lower still: with MR and MN3/MN4 at equal threshold the current rose by 1500 to 2500 ppm/C. The threshold difference therefore has to make MR's threshold lower than that of MN3/MN4, not higher. MR is now 31 um long against 24 um, which gives 86 ppm/C for the core at typical.
+
+Start-up injector leakage masked the core drift
+-----------------------------------------------
+
+The first injector MSI was a 1 um / 4 um NMOS. With its gate at 0 V it still leaked 3.2 nA into vgp at ff and 70 C, and 180 pA at typical, which raised I_C by up to 50% at ff and grew with temperature. That leak flattened the core's drift at typical by accident. MSI is now two minimum devices in series, and the start-up moves I_C by 1.1% or less at every corner. The core was retuned after the change.
+
+Core line error from DIBL in MN2
+--------------------------------
+
+Without NMOS cascodes, MN2's drain followed vgp and therefore vdd, while MN1's drain sat at its own V_GS. DIBL moved V_X by 3.2 mV over 1.08 to 1.32 V, and the core current moved by 10%, which is 43 %/V. The diode-stacked cascodes MNC1 and MNC2 now hold MN2's drain near MN1's, and the core alone moves 3.3 %/V.
+
+Core cascode gate starved at power-up
+-------------------------------------
+
+The core's PMOS cascode gate vcpc is set by the weak diode MB, which carries no current while the core is dead. On a 10 us ramp at ss, 1.08 V and 0 C, vcpc sat 0.19 V below vdd and the cascodes stayed nearly off although the injector pulled vgp low, so the core took 134 us to settle. vcpc is now a port of fb_core, and the start-up pulls it down through MSC/MSC2 while node S is high. Both pull-downs sit above the en switch, so no start-up current flows while the block is disabled.
+
+Trim mirror: unit size, diode connection and leakage
+-----------------------------------------------------
+
+A 1 um / 4 um unit at 1.43 nA needs a negative V_GS at ff and 70 C, so the unit is 0.3 um / 20 um. At that current the unit's V_GS (0.13 V) is below the input's cascode drain, so the input diode is closed through a source follower (MF with the load MB) and compensated by the NMOS capacitor MK. Leg switches scaled with the leg passed up to 18.7 nA of gate tunnelling current at ff and 70 C, so every switch is minimum size. An off switch at V_GS = 0 still leaked 0.6 to 1.4 nA at ff and 70 C, so each leg has a PMOS that parks its switch source at vdd when the leg is off. The off legs now leak 2.4 pA in total.
+
+Tree sink error from stacked masters
+------------------------------------
+
+The first tree built its NMOS master as three series devices, each three units wide, to get half the W/L of a sink at four times its area. In the whole block at typical the sinks came out 3.4% above the sources. A single-device master cut that to 1.5%, and the rest follows the V_DS difference between the master and the sinks, whose cascode sits in triode at the vcn that the cascode bias gives.

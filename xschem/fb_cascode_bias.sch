@@ -13,7 +13,7 @@ N 280 -800 240 -800 {lab=vcn}
 C {lab_pin.sym} 240 -800 0 0 {name=l12 sig_type=std_logic lab=vcn}
 N 320 -800 360 -800 {lab=vss}
 C {lab_pin.sym} 360 -800 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {cascode-like, same current per square as the tree's 20u/1u cascodes at 250 nA} 240 -720 0 0 0.2 0.2 {}
+T {cascode-like, weak enough that vcn sits one cascode V_GS above the 170 mV mirror drain} 240 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -800 0 0 {name=MNA1 l=44u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 740 -830 740 -860 {lab=ny1}
 C {lab_pin.sym} 740 -860 0 1 {name=l18 sig_type=std_logic lab=ny1}
@@ -63,10 +63,10 @@ N 2380 -800 2340 -800 {lab=vcp}
 C {lab_pin.sym} 2340 -800 0 0 {name=l62 sig_type=std_logic lab=vcp}
 N 2420 -800 2460 -800 {lab=vdd}
 C {lab_pin.sym} 2460 -800 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {cascode-like, same current per square as the tree's 10u/2u cascodes at 250 nA} 2340 -720 0 0 0.2 0.2 {}
+T {cascode-like, same current per square as the tree's 10u/2u source cascodes at 250 nA} 2340 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -800 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -100 -760 0 0 {name=p1 lab=vss}
 C {iopin.sym} -100 -720 0 0 {name=p2 lab=vcn}
 C {opin.sym} -100 -680 0 0 {name=p3 lab=vcp}
-T {fb_cascode_bias: wide-swing cascode gates from the core's icas (I_C/4), which enters at vcn} -100 -1060 0 0 0.3 0.3 {}
+T {fb_cascode_bias: wide-swing cascode gates, vcn for the trim mirror and vcp for the tree, from the core's icas (I_C/4), which enters at vcn} -100 -1060 0 0 0.3 0.3 {}
 T {Each side is a self-cascode whose weak bottom device sets the mirror V_DS near V_DSsat + 70 mV} -100 -1030 0 0 0.3 0.3 {}

@@ -84,13 +84,21 @@ proc all_live {table names} {
     return 1
 }
 
+# A sweep table, or an empty one when an output falls below the live threshold
+proc live_sweep {folder bench what} {
+    global outputs
+    set table [fb::read_table [file join $folder $bench.dat]]
+    if {![all_live $table $outputs]} {
+        puts "no $what: an output falls below half of 250 nA"
+        return {}
+    }
+    return $table
+}
+
 proc bench_temperature {folder} {
     global outputs
-    set table [fb::read_table [file join $folder temperature.dat]]
-    if {![all_live $table $outputs]} {
-        puts "no temperature coefficient: an output falls below half of 250 nA"
-        return
-    }
+    set table [live_sweep $folder temperature "temperature coefficient"]
+    if {$table eq ""} {return}
     set temps [scale $table]
     set worst 0.0
     foreach name $outputs {
@@ -102,11 +110,8 @@ proc bench_temperature {folder} {
 
 proc bench_line {folder} {
     global outputs
-    set table [fb::read_table [file join $folder line.dat]]
-    if {![all_live $table $outputs]} {
-        puts "no line figure: an output falls below half of 250 nA"
-        return
-    }
+    set table [live_sweep $folder line "line figure"]
+    if {$table eq ""} {return}
     set vdds [scale $table]
     set worst_line 0.0
     set worst_psr 0.0

@@ -86,7 +86,7 @@ Second reading of the plan
    * - SR-1
      - high
      - MR, MN3 and MN4 share one gate. With equal thresholds the overdrive scales with U_T, so the current follows mu U_T^2 and the two sizing knobs move the current but not its slope.
-     - Held, with the opposite sign here: at the core's operating point the uncompensated drift is +1500 to +2500 ppm/C. MR is made longer than MN3/MN4 at nearly the same width, so its threshold is lower by length alone. Core drift at typical is now 86 ppm/C.
+     - Held, with the opposite sign here: at the core's operating point the uncompensated drift is +1300 to +2300 ppm/C. MR is made longer than MN3/MN4 at nearly the same width, so its threshold is lower by length alone. Core drift at typical is now 86 ppm/C.
      - ``core`` records ``tc_ppm`` at every corner, ``device`` records the threshold difference of the two geometries, ``temperature`` holds the outputs to row tc. The MN4 fault is not built yet.
    * - SR-2
      - high

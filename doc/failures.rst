@@ -11,17 +11,17 @@ The first core had MN3/MN4 at 0.3 um width against an MR of 0.8 um. At typical t
 Uncompensated drift is positive, not negative
 ---------------------------------------------
 
-The plan expected a mobility exponent near 2.4, so that an uncompensated core would fall by about 1300 ppm/C. The device bench reads 1.99 at the maximum-gm point, and at the core's low overdrive the loop behaves as if the exponent were lower still: with MR and MN3/MN4 at equal threshold the current rose by 1500 to 2500 ppm/C. The threshold difference therefore has to make MR's threshold lower than that of MN3/MN4, not higher. MR is now 31 um long against 24 um, which gives 86 ppm/C for the core at typical.
+The plan expected a mobility exponent near 2.4, so that an uncompensated core would fall by about 1300 ppm/C. The device bench reads 1.99 at the maximum-gm point, and at the core's low overdrive the loop behaves as if the exponent were lower still: with MR and MN3/MN4 at the same width and similar length the current rose by 1300 to 2300 ppm/C. The threshold difference therefore has to make MR's threshold lower than that of MN3/MN4, not higher. MR is now 31 um long against 24 um, which gives 86 ppm/C for the core at typical.
 
 Start-up injector leakage masked the core drift
 -----------------------------------------------
 
-The first injector MSI was a 1 um / 4 um NMOS. With its gate at 0 V it still leaked 3.2 nA into vgp at ff and 70 C, and 180 pA at typical, which raised I_C by up to 50% at ff and grew with temperature. That leak flattened the core's drift at typical by accident. MSI is now two minimum devices in series, and the start-up moves I_C by 1.1% or less at every corner. The core was retuned after the change.
+The first injector MSI was a 1 um / 4 um NMOS. With its gate at 0 V it still leaked 3.2 nA into vgp at ff and 70 C, and 180 pA at typical, which raised I_C by up to 50% at ff and grew with temperature. That leak flattened the core's drift at typical by accident. MSI is now two minimum devices in series. On the first core this held the start-up's effect on I_C to 1.1% or less at every corner tried. The core was retuned after the change.
 
 Core line error from DIBL in MN2
 --------------------------------
 
-Without NMOS cascodes, MN2's drain followed vgp and therefore vdd, while MN1's drain sat at its own V_GS. DIBL moved V_X by 3.2 mV over 1.08 to 1.32 V, and the core current moved by 10%, which is 43 %/V. The diode-stacked cascodes MNC1 and MNC2 now hold MN2's drain near MN1's, and the core alone moves 3.3 %/V.
+Without NMOS cascodes, MN2's drain followed vgp and therefore vdd, while MN1's drain sat at its own V_GS. DIBL moved V_X by 3.2 mV over 1.08 to 1.32 V, and the core current moved by 10%, which is 43 %/V. The diode-stacked cascodes MNC1 and MNC2 now hold MN2's drain near MN1's, and the core alone moves 2.6 %/V at typical (4.5 %/V at ff and 70 C, still too much, see the pending list).
 
 Core cascode gate starved at power-up
 -------------------------------------

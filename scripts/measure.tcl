@@ -52,6 +52,14 @@ proc bench_function {folder} {
     } else {
         puts "outside the compliance window: [join $bad {, }]"
     }
+
+    # A dead block draws little, so its power is not reported
+    global live_min
+    lassign [fb::min_max $currents] smallest
+    if {$smallest < $live_min} {
+        puts "no own power: an output is below half of 250 nA"
+        return
+    }
     set vdd [lindex [fb::column $table v(vdd)] end]
     set vdd_current [lindex [fb::column $table -i(vsupply)] end]
     fb::figure own_uw [fb::own_power_uw $vdd $vdd_current [final_values $table [currents $sources]]]

@@ -13,9 +13,9 @@ echo "vx_mv = $&vx_mv"
 echo "vgr_mv = $&vgr_mv"
 dc temp 0 70 5
 let ic = i(vm_itrim)
-meas dc ic_max max ic
-meas dc ic_min min ic
-meas dc ic_mean avg ic
+let ic_max = vecmax(ic)
+let ic_min = vecmin(ic)
+let ic_mean = mean(ic)
 let tc = (ic_max - ic_min)/(ic_mean*70)*1e6
 if ic_min > 0.5e-9*$ic_op
   echo "tc_ppm = $&tc"

@@ -214,6 +214,15 @@ test bench-function-window {a sink below 0.35 V gives no error figure} -body {
     list [regexp -line {^error_pct} $out] [regexp {outside the compliance window: sink 0} $out]
 } -result {0 1}
 
+test bench-function-dead {a dead block reads 100% and reports no power} -body {
+    set folder [file join $scratch function_dead]
+    file mkdir $folder
+    write_table [file join $folder function.dat] [concat time -i(vsupply) v(vdd) $current_names $node_names] \
+        [list [concat 3e-4 2e-9 1.2 [lrepeat 8 1e-12] {0.9 0.9 0.9 0.9 0.1 0.1 0.1 0.1}]]
+    set out [exec tclsh $measure function $folder]
+    list [regexp -line {^error_pct = 99\.99} $out] [regexp -line {^own_uw} $out]
+} -result {1 0}
+
 test bench-missing {a missing table fails the bench} -body {
     exec tclsh $measure line [file join $scratch nowhere]
 } -returnCodes error -match glob -result {*no data file*}

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that went in.
+Each entry is a failure met while building the first circuit, with its cause and the fix that went in. The figures come from trial runs of single blocks with ideal loads, made while designing, unless an entry names a bench of ``signoff/fantail_bias.toml``.
 
 Core temperature coefficient from a narrow self-cascode
 --------------------------------------------------------
@@ -21,7 +21,7 @@ The first injector MSI was a 1 um / 4 um NMOS. With its gate at 0 V it still lea
 Core line error from DIBL in MN2
 --------------------------------
 
-Without NMOS cascodes, MN2's drain followed vgp and therefore vdd, while MN1's drain sat at its own V_GS. DIBL moved V_X by 3.2 mV over 1.08 to 1.32 V, and the core current moved by 10%, which is 43 %/V. The diode-stacked cascodes MNC1 and MNC2 now hold MN2's drain near MN1's, and the core alone moves 2.6 %/V at typical (4.5 %/V at ff and 70 C, still too much, see the pending list).
+Without NMOS cascodes, MN2's drain followed vgp and therefore vdd, while MN1's drain sat at its own V_GS. DIBL moved V_X by 3.2 mV over 1.08 to 1.32 V, and the core current moved by 10%, which is 43 %/V. The diode-stacked cascodes MNC1 and MNC2 now hold MN2's drain near MN1's, and in a trial run the core alone moved 2.6 %/V at typical and 4.5 %/V at ff and 70 C, which is still too much (see the pending list).
 
 Core cascode gate starved at power-up
 -------------------------------------
@@ -36,4 +36,4 @@ A 1 um / 4 um unit at 1.43 nA needs a negative V_GS at ff and 70 C, so the unit 
 Tree sink error from stacked masters
 ------------------------------------
 
-The first tree built its NMOS master as three series devices, each three units wide, to get half the W/L of a sink at four times its area. In the whole block at typical the sinks came out 3.4% above the sources. A single-device master cut that to 1.5%, and the rest follows the V_DS difference between the master and the sinks, whose cascode sits in triode at the vcn that the cascode bias gives.
+The first tree built its NMOS master as three series devices, each three units wide, to get half the W/L of a sink at four times its area. In the ``function`` bench at typical the sinks came out 3.4% above the sources. A single-device master cut that to 1.5%, and the rest followed the V_DS difference between the master and the sinks, whose cascode sat in triode at the vcn that the cascode bias gives. The tree now builds masters and outputs from the same fingers with no stacks, and the NMOS master's own diode-connected cascode sets the sink cascode gates, so each sink's mirror runs at the master's V_GS. The ``function`` bench gives 250.86 nA for the sinks and 251.09 nA for the sources at typical.

@@ -37,3 +37,8 @@ Tree sink error from stacked masters
 ------------------------------------
 
 The first tree built its NMOS master as three series devices, each three units wide, to get half the W/L of a sink at four times its area. In the ``function`` bench at typical the sinks came out 3.4% above the sources. A single-device master cut that to 1.5%, and the rest followed the V_DS difference between the master and the sinks, whose cascode sat in triode at the vcn that the cascode bias gives. The tree now builds masters and outputs from the same fingers with no stacks, and the NMOS master's own diode-connected cascode sets the sink cascode gates, so each sink's mirror runs at the master's V_GS. The ``function`` bench gives 250.86 nA for the sinks and 251.09 nA for the sources at typical.
+
+The core starts without its start-up
+------------------------------------
+
+Two planted start-up slips, the sense gate on vgp and the enable switch's gate on vss, did not leave the core at rest: in the ``startup_fast`` bench the outputs still reached about 250 nA, within 24 us at typical and 400 us at slow_1p08V_0C, because leakage alone lifts this core out of its zero state. A third slip, the injector's gates on vgr, latched the injector on once the core ran and drove the outputs to several uA. The planted fault is therefore the disable PMOS with its gate on vss, which holds vgp up against the injector (outputs of 15 to 75 nA). The slow self-start at the slow corner is why the start-up stays in the design.

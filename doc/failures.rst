@@ -41,4 +41,4 @@ The first tree built its NMOS master as three series devices, each three units w
 The core starts without its start-up
 ------------------------------------
 
-Two planted start-up slips, the sense gate on vgp and the enable switch's gate on vss, did not leave the core at rest: in the ``startup_fast`` bench the outputs still reached about 250 nA, within 24 us at typical and 400 us at slow_1p08V_0C, because leakage alone lifts this core out of its zero state. A third slip, the injector's gates on vgr, latched the injector on once the core ran and drove the outputs to several uA. The planted fault is therefore the disable PMOS with its gate on vss, which holds vgp up against the injector (outputs of 15 to 75 nA). The slow self-start at the slow corner is why the start-up stays in the design.
+Two planted start-up slips, the sense gate on vgp and the enable switch's gate on vss, did not leave the core at rest: in the ``startup_fast`` bench the outputs still reached about 250 nA. With the enable switch off they settled 62 us after the ramp at typical, 25 us at fast and 398 us at slow_1p08V_0C, because leakage alone lifts this core out of its zero state. A third slip, the injector's gates on vgr, latched the injector on once the core ran and drove the outputs to several uA. The planted fault is therefore the disable PMOS with its gate on vss, which holds vgp up against the injector (outputs of 15 to 75 nA). The slow self-start at the slow corner is why the start-up stays in the design.

@@ -4,9 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := fb_core fb_startup fb_cascode_bias fb_trim fb_tree
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist function test check bench clean
+.PHONY: all netlist layout function test check bench clean
 
 all: function
 
@@ -17,6 +19,14 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Each script draws its cell and writes CELL.gds in the folder magic runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.magic.log"; exit 1; }
 
 # A missed row still prints its table; a run that printed no figure fails
 function: netlist
@@ -31,7 +41,7 @@ bench: netlist
 test:
 	tclsh tests/all.tcl
 
-check: test netlist
+check: test netlist layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

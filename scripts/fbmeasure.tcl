@@ -275,6 +275,18 @@ proc fb::trim_search {measure target bits} {
     return $code
 }
 
+# Room the trim leaves around a chosen code, in percent of the output: how far
+# a die may sit high (codes down to 0) and low (codes up to the top) and still
+# be trimmed back, for an output proportional to base + code
+proc fb::trim_room {code base top} {
+    if {$code < 0 || $code > $top || $base <= 0} {
+        error "code $code outside 0 to $top, or base $base not positive"
+    }
+    set high [expr {100.0 * $code / $base}]
+    set low [expr {100.0 * ($top - $code) / ($base + $top)}]
+    return [list $high $low]
+}
+
 # A deck with every .include of a project file written in place, so that it
 # runs from any folder
 proc fb::inline_deck {path root} {

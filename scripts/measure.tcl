@@ -81,6 +81,46 @@ proc bench_startup {folder ramp_end} {
     }
 }
 
+# The core alone: its itrim copy from a 10 us ramp, live above half of 54 nA
+proc bench_startup_core {folder} {
+    set table [fb::read_table [file join $folder startup_core.dat]]
+    set times [fb::column $table time]
+    set wave [fb::column $table i(vm_itrim)]
+    fb::figure final_na [expr {[lindex $wave end] * 1e9}]
+    set settle [fb::settle_us $times [list $wave] 10e-6 1.0 27e-9]
+    if {$settle ne ""} {
+        fb::figure settle_us $settle
+    } else {
+        puts "no settling time: the core current ends below 27 nA"
+    }
+}
+
+# Held off by en until 300 us, then enabled: leakage while off, settling after
+proc bench_enable {folder} {
+    global outputs live_min
+    set table [fb::read_table [file join $folder enable.dat]]
+    set times [fb::column $table time]
+    set worst 0.0
+    foreach name $outputs {
+        set off [expr {abs([fb::value_at $times [fb::column $table [current $name]] 290e-6])}]
+        if {$off > $worst} {set worst $off}
+    }
+    fb::figure off_max_na [expr {$worst * 1e9}]
+    fb::figure off_supply_na [expr {[fb::value_at $times [fb::column $table -i(vsupply)] 290e-6] * 1e9}]
+
+    set after [lsearch -exact -real -bisect $times 300e-6]
+    set on_times [lrange $times $after end]
+    set waves [lmap name $outputs {lrange [fb::column $table [current $name]] $after end}]
+    set finals [lmap wave $waves {lindex $wave end}]
+    fb::figure final_na [expr {[lindex [fb::min_max $finals] 0] * 1e9}]
+    set settle [fb::settle_us $on_times $waves 300e-6 1.0 $live_min]
+    if {$settle ne ""} {
+        fb::figure on_settle_us $settle
+    } else {
+        puts "no settling time after en rises: an output ends below [expr {$live_min * 1e9}] nA"
+    }
+}
+
 proc all_live {table names} {
     global live_min
     foreach name $names {
@@ -209,6 +249,8 @@ switch -- $bench {
     function {bench_function $folder}
     startup_fast {bench_startup $folder 10e-6}
     startup_slow {bench_startup $folder 1e-3}
+    startup_core {bench_startup_core $folder}
+    enable {bench_enable $folder}
     temperature {bench_temperature $folder}
     line {bench_line $folder}
     compliance {bench_compliance $folder}

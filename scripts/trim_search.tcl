@@ -43,6 +43,9 @@ proc mean_at_code {code} {
 
 set code [fb::trim_search mean_at_code 250e-9 6]
 fb::figure code $code
+lassign [fb::trim_room $code 56 63] room_high room_low
+fb::figure room_high_pct $room_high
+fb::figure room_low_pct $room_low
 fb::figure mean_na_at_code [expr {[mean_at_code $code] * 1e9}]
 
 # The box at that code

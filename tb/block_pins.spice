@@ -2,7 +2,7 @@
 
 .include spice/fantail_bias.spice
 
-.param ramp=10u code=32
+.param ramp=10u code=32 en_on=1 en_rise=1
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
@@ -13,7 +13,8 @@ eload load_supply 0 supply 0 1
 rload load_supply vload 1
 
 * enable and trim code, static pins that rise with the supply
-ven en_drive 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* en follows the supply, or with en_on=0 stays low until en_rise
+ven en_drive 0 dc {vdd*en_on} pwl(0 0 {ramp} {vdd*en_on} {en_rise} {vdd*en_on} {en_rise+1u} {vdd})
 ren en_drive en 1k
 vt0 t0_drive 0 dc {vdd*b0} pwl(0 0 {ramp} {vdd*b0})
 vt1 t1_drive 0 dc {vdd*b1} pwl(0 0 {ramp} {vdd*b1})

@@ -6,5 +6,5 @@ xcore vdd 0 vgp vgr vcpc itrim_core vcn fb_core
 xstartup en vdd 0 vgp vgr vcpc fb_startup
 xcascode vdd 0 vcn vcp fb_cascode_bias
 vm_itrim itrim_core itrim 0
-xtrim vdd 0 itrim iset vcn 0 0 0 0 0 vdd fb_trim
+xtrim vdd 0 vdd itrim iset vcn 0 0 0 0 0 vdd fb_trim
 viset iset 0 {vdd-0.55}

@@ -1,8 +1,8 @@
 * sg13_lv NMOS figures behind the core sizing
 
 * linear region, MR and MN3 geometries of fb_core
-xmr dr g 0 0 sg13_lv_nmos w=1u l=31u
-xmn3 d3 g 0 0 sg13_lv_nmos w=0.8u l=24u
+xmr dr g 0 0 sg13_lv_nmos w=1u l=129u
+xmn3 d3 g 0 0 sg13_lv_nmos w=1u l=172u
 vdr dr 0 0.05
 vd3 d3 0 0.05
 vg g 0 0

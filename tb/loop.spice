@@ -7,9 +7,9 @@ vforce vdd vgp 0.3
 set wr_singlescale
 set wr_vecnames
 dc vforce 0.1 0.7 0.002
-* itrim is a half-width copy of the mirror unit, so the branch current is twice it
-let forced = 2*i(vm_itrim)
-let returned = 2*i(vm_itrim) + i(vforce)
+* itrim is a full copy of the mirror unit, so it carries the branch current
+let forced = i(vm_itrim)
+let returned = i(vm_itrim) + i(vforce)
 wrdata loop.dat forced returned
 .endc
 .end

@@ -172,6 +172,19 @@ test trim-search-floor {a block too strong for any code ends at 0} -body {
 } -result 0
 
 # Whole bench measurements on synthetic tables
+test trim-room-known {code 14 of base 56: 25% high, 49/119 low} -body {
+    lassign [fb::trim_room 14 56 63] high low
+    list [near $high 25.0] [near $low [expr {4900.0 / 119}]]
+} -result {1 1}
+
+test trim-room-ends {code 0 leaves no room high, code 63 none low} -body {
+    list [lindex [fb::trim_room 0 56 63] 0] [lindex [fb::trim_room 63 56 63] 1]
+} -result {0.0 0.0}
+
+test trim-room-outside {a code past the top fails} -body {
+    fb::trim_room 64 56 63
+} -returnCodes error -match glob -result {code 64 outside*}
+
 test bench-temperature-dead {a dead sweep prints no temperature coefficient} -body {
     set folder [file join $scratch dead]
     file mkdir $folder
@@ -222,6 +235,42 @@ test bench-function-dead {a dead block reads 100% and reports no power} -body {
     set out [exec tclsh $measure function $folder]
     list [regexp -line {^error_pct = 99\.99} $out] [regexp -line {^own_uw} $out]
 } -result {1 0}
+
+test bench-startup-core {the core settles 30 us after the 10 us ramp} -body {
+    set folder [file join $scratch startup_core]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 10e-6 20e-6 40e-6 60e-6 200e-6} i {0 20e-9 40e-9 56e-9 54.2e-9 54e-9} {
+        lappend rows [list $t $i]
+    }
+    write_table [file join $folder startup_core.dat] {time i(vm_itrim)} $rows
+    set out [exec tclsh $measure startup_core $folder]
+    list [regexp -line {^settle_us = 30\.?0*$} $out] [regexp -line {^final_na = 54} $out]
+} -result {1 1}
+
+test bench-startup-core-dead {a core that ends below 27 nA gives no settling time} -body {
+    set folder [file join $scratch startup_core_dead]
+    file mkdir $folder
+    write_table [file join $folder startup_core.dat] {time i(vm_itrim)} {{0 0} {1e-4 5e-9} {2e-4 5e-9}}
+    exec tclsh $measure startup_core $folder
+} -match glob -result {*no settling time*}
+
+test bench-enable {leakage before en rises, settling after} -body {
+    set folder [file join $scratch enable]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 280e-6 300e-6 320e-6 350e-6 700e-6} on {0 0 0 200e-9 250.5e-9 250e-9} {
+        set off [expr {$t <= 300e-6 ? 1 : 0}]
+        set row [list $t [expr {$off ? 40e-9 : 900e-9}]]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row [expr {$off ? $k * 0.1e-9 : $on}]}
+        if {$off} {lset row 3 -2e-9}
+        lappend rows $row
+    }
+    write_table [file join $folder enable.dat] [concat time -i(vsupply) $current_names] $rows
+    set out [exec tclsh $measure enable $folder]
+    list [regexp -line {^off_max_na = 2\.?0*$} $out] [regexp -line {^off_supply_na = 40} $out] \
+        [regexp -line {^on_settle_us = 20\.?0*$} $out]
+} -result {1 1 1}
 
 test bench-missing {a missing table fails the bench} -body {
     exec tclsh $measure line [file join $scratch nowhere]

@@ -8,7 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist layout function test check bench clean
+.PHONY: all netlist layout layout-png function test check bench crossings op clean
 
 all: function
 
@@ -21,6 +21,10 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 layout: $(LAYOUTS)
+
+# Pictures of the drawn cells for doc/, committed; $(PYTHON_EXE) has the klayout module
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
 
 # Each script draws its cell and writes CELL.gds in the folder magic runs in
 build/layout/%.gds: layout/%.tcl
@@ -37,6 +41,15 @@ function: netlist
 # One bench at one corner while designing: make bench BENCH=line CORNER=slow_1p08V_0C
 bench: netlist
 	signoff sim signoff/fantail_bias.toml $(BENCH) --corner $(CORNER)
+
+# Outside CI: each block's shortest bench at the crossings of the corners
+crossings: netlist layout
+	tclsh scripts/crossings.tcl
+
+# Each core device's current, gm/I and saturation margin at one corner
+op: netlist
+	signoff sim signoff/fantail_bias.toml op --corner $(CORNER) --schematic
+	signoff sim signoff/fantail_bias.toml core_step --corner $(CORNER) --schematic
 
 test:
 	tclsh tests/all.tcl

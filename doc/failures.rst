@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that went in. The figures come from trial runs of single blocks with ideal loads, made while designing, unless an entry names a bench of ``signoff/fantail_bias.toml``.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in. The figures come from trial runs of single blocks with ideal loads, made while designing, unless an entry names a bench of ``signoff/fantail_bias.toml``.
 
 Core temperature coefficient from a narrow self-cascode
 --------------------------------------------------------
@@ -42,3 +42,20 @@ The core starts without its start-up
 ------------------------------------
 
 Two planted start-up slips, the sense gate on vgp and the enable switch's gate on vss, did not leave the core at rest: in the ``startup_fast`` bench the outputs still reached about 250 nA. With the enable switch off they settled 62 us after the ramp at typical, 25 us at fast and 398 us at slow_1p08V_0C, because leakage alone lifts this core out of its zero state. A third slip, the injector's gates on vgr, latched the injector on once the core ran and drove the outputs to several uA. The planted fault is therefore the disable PMOS with its gate on vss, which holds vgp up against the injector (outputs of 15 to 75 nA). The slow self-start at the slow corner is why the start-up stays in the design.
+
+The resized core: threshold step and corner spread
+--------------------------------------------------
+
+The first core cancelled its drift with a 1 to 7 mV threshold difference that came from channel length alone, at an MR overdrive near 50 mV. A 1 mV step of MR's threshold moved the current by 2.1%, and the common sigma over 30 mismatch samples was 9%. We first tried the textbook cure, MR and MN3/MN4 of equal width and length on one gate, which leaves I_C proportional to mu U_T^2. In trial runs of the core with ideal PMOS mirrors, the slow and fast libraries then drifted apart by 1100 to 1900 ppm/C at any one V_GR (slow rising, fast falling), and the gap grew with the overdrive. Wider and longer devices made the fast corner worse (MR 4 um by 400 um gave 3900 ppm/C there). The kit's corner libraries scale the width and length terms of mobility and threshold (muew, dphibl, dphibw), so a long 1 um device does not track between corners in the way the equation assumes.
+
+The core keeps MR and MN3/MN4 at 1 um width on one gate and sets the drift with two inversion levels: V_GR near 0.48 V (MR 1/129, MN3 and MN4 1/172) and MN1/MN2 at W/L 5/16. The overdrive of about 0.3 V brings the threshold step down to about 1.2%, and the remaining corner spread is shared out, so the core drifts 80, 283 and 372 ppm/C at tt, ss and ff in the sizing runs. A larger overdrive (V_GR 0.56 V) gave 0.75% for the step but -360 ppm/C at typical and -600 ppm/C at ff, so the sensitivity target of 1% is traded for the drift.
+
+MN2 out of saturation when hot
+------------------------------
+
+With the cascodes MNC1 and MNC2 at the same current density, MN2's drain sat at vgn, and vgn (MN1's V_GS) falls to 60 to 90 mV at ff and 70 C. MN2 then had V_DS near 2 U_T, lost current as the temperature rose, and the fast corner drifted over 1000 ppm/C. MNC1 is now a narrow, long diode (0.3/6) at about 320 times the current density of MNC2, which lifts MN2's drain about 150 mV above vgn. MN1's own drain still equals its V_GS, and its small loss of current above 50 C at ff is what bends the fast corner's drift curve upwards at the hot end.
+
+Removing the diode cascode moved the slow corner
+-------------------------------------------------
+
+The low-voltage cascode on the mirror's diode (MC2, diode taken at its drain) runs with only about 90 mV across it at ff and 70 C. Taking the diode at MP2's own drain and dropping MC2 cured that, but MP2 then sat 0.25 V further from the other mirror units in V_DS, and the slow corner's drift went from 283 to 541 ppm/C in a trial run. MC2 stays, and its thin margin at ff is recorded by the ``op`` bench.

@@ -68,5 +68,6 @@ C {iopin.sym} -100 -800 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -100 -760 0 0 {name=p1 lab=vss}
 C {iopin.sym} -100 -720 0 0 {name=p2 lab=vcn}
 C {opin.sym} -100 -680 0 0 {name=p3 lab=vcp}
-T {fb_cascode_bias: wide-swing cascode gates, vcn for the trim mirror and vcp for the tree, from the core's icas (I_C/4), which enters at vcn} -100 -1060 0 0 0.3 0.3 {}
-T {Each side is a self-cascode whose weak bottom device sets the mirror V_DS near V_DSsat + 70 mV} -100 -1030 0 0 0.3 0.3 {}
+T {fb_cascode_bias: wide-swing cascode gates, vcn for the trim mirror and vcp for the tree, from the core's icas (about 25 nA), which enters at vcn} -100 -1090 0 0 0.3 0.3 {}
+T {Each side is a self-cascode whose weak bottom device sets the mirror V_DS near V_DSsat + 70 mV} -100 -1060 0 0 0.3 0.3 {}
+T {The bottom devices sit at the edge of saturation, so the mirror V_DS follows the square root of icas. At 25 nA the tree's source mirrors get 172 to 179 mV, which splits the 0.35 V headroom evenly at every corner; 18 and 35 nA give about 147 and 207 mV.} -100 -1030 0 0 0.3 0.3 {}

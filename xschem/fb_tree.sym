@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 260 100 260 {}
-L 4 -100 -10 -100 260 {}
-L 4 100 -10 100 260 {}
-T {@symname} -60 265 0 0 0.3 0.3 {}
+L 4 -100 280 100 280 {}
+L 4 -100 -10 -100 280 {}
+L 4 100 -10 100 280 {}
+T {@symname} -60 285 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 L 7 -120 10 -100 10 {}
@@ -19,33 +19,36 @@ T {vdd} -95 4 0 0 0.15 0.15 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=vss dir=inout}
 L 7 -120 30 -100 30 {}
 T {vss} -95 24 0 0 0.15 0.15 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=iset dir=inout}
+B 5 -122.5 47.5 -117.5 52.5 {name=en dir=in}
 L 7 -120 50 -100 50 {}
-T {iset} -95 44 0 0 0.15 0.15 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=vcp dir=in}
+T {en} -95 44 0 0 0.15 0.15 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=iset dir=inout}
 L 7 -120 70 -100 70 {}
-T {vcp} -95 64 0 0 0.15 0.15 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=isnk_lna dir=out}
+T {iset} -95 64 0 0 0.15 0.15 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=vcp dir=in}
 L 7 -120 90 -100 90 {}
-T {isnk_lna} -95 84 0 0 0.15 0.15 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=isnk_mix dir=out}
+T {vcp} -95 84 0 0 0.15 0.15 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=isnk_lna dir=out}
 L 7 -120 110 -100 110 {}
-T {isnk_mix} -95 104 0 0 0.15 0.15 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=isnk_vco dir=out}
+T {isnk_lna} -95 104 0 0 0.15 0.15 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=isnk_mix dir=out}
 L 7 -120 130 -100 130 {}
-T {isnk_vco} -95 124 0 0 0.15 0.15 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=isnk_bb dir=out}
+T {isnk_mix} -95 124 0 0 0.15 0.15 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=isnk_vco dir=out}
 L 7 -120 150 -100 150 {}
-T {isnk_bb} -95 144 0 0 0.15 0.15 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=isrc_lna dir=out}
+T {isnk_vco} -95 144 0 0 0.15 0.15 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=isnk_bb dir=out}
 L 7 -120 170 -100 170 {}
-T {isrc_lna} -95 164 0 0 0.15 0.15 {}
-B 5 -122.5 187.5 -117.5 192.5 {name=isrc_mix dir=out}
+T {isnk_bb} -95 164 0 0 0.15 0.15 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=isrc_lna dir=out}
 L 7 -120 190 -100 190 {}
-T {isrc_mix} -95 184 0 0 0.15 0.15 {}
-B 5 -122.5 207.5 -117.5 212.5 {name=isrc_vco dir=out}
+T {isrc_lna} -95 184 0 0 0.15 0.15 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=isrc_mix dir=out}
 L 7 -120 210 -100 210 {}
-T {isrc_vco} -95 204 0 0 0.15 0.15 {}
-B 5 -122.5 227.5 -117.5 232.5 {name=isrc_bb dir=out}
+T {isrc_mix} -95 204 0 0 0.15 0.15 {}
+B 5 -122.5 227.5 -117.5 232.5 {name=isrc_vco dir=out}
 L 7 -120 230 -100 230 {}
-T {isrc_bb} -95 224 0 0 0.15 0.15 {}
+T {isrc_vco} -95 224 0 0 0.15 0.15 {}
+B 5 -122.5 247.5 -117.5 252.5 {name=isrc_bb dir=out}
+L 7 -120 250 -100 250 {}
+T {isrc_bb} -95 244 0 0 0.15 0.15 {}

@@ -98,3 +98,108 @@ Second reading of the plan
      - Rows that the specification holds on extracted layout can pass on schematics alone.
      - Not built yet. Every row that the specification marks as extracted stays in the pending list until its bench runs on extracted cells, fb_tree and fb_cascode_bias included.
      - signoff/pending.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, as it landed, was measured against the specification at the three corners and over 30 mismatch samples. Six findings held. Figures in the fix column come from the runs named in the last column, on the circuit as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RV-1
+     - high
+     - MR's overdrive near 50 mV made the core fragile: a 1 mV step of MR's threshold moved I_C by 2.1%, the outputs' drift spanned 91 to 707 ppm/C over 30 samples (5 above 400), and the common sigma was 9%.
+     - MR and MN3/MN4 at the same width on one gate, at an MR overdrive near 0.3 V (V_GR 0.49 V at typical), MN1/MN2 larger and at an inversion level that balances the drift across corners. See the failure notes for what did not work.
+     - ``core_step`` prints the step at each corner (-1.16%, -1.35% and -0.86%, so the 1% target is missed at tt and ss). ``temperature`` with 30 samples (row tc_mismatch) and ``mismatch`` (row common_sigma). ``core`` in signoff/fb_core.toml (row core_tc).
+   * - RV-2
+     - medium
+     - The core ran 140 nA a branch, own power was 1.27 uW and core_loop found no crossing at fast_1p32V_70C.
+     - The core runs near 54 nA a branch, itrim is a full copy of it into a 35-unit trim input, and icas is half of it.
+     - ``loop`` finds one crossing at every corner. ``function`` prints own power (row power, stretch power_stretch).
+   * - RV-3
+     - medium
+     - Line sensitivity was 3.10 %/V at typical and 5.44 %/V at fast_1p32V_70C.
+     - The longer MN1/MN2 and MNC1's larger offset hold MN2's drain further from its knee. The PMOS mirror is unchanged.
+     - ``line`` at every corner (row line).
+   * - RV-4
+     - medium
+     - vcp too high for the tree's PMOS master cascode at ff, and too little headroom for the trim input at ss.
+     - The cascode bias and the trim input's follower were resized.
+     - ``tree`` in signoff/fb_tree.toml prints each device's margin, ``trim_span`` in signoff/fb_trim.toml prints each leg's drain, ``op`` prints the core's itrim node.
+   * - RV-5
+     - high
+     - With en low at fast_1p32V_70C every output still carried about 60 nA through the trim mirror's leakage.
+     - en switches the trim input and base off, an inverter in fb_trim pulls the mirror gate to vss, and fb_tree pulls iset and vcp to vdd and its NMOS master gate to vss.
+     - ``enable`` at every corner (rows enable_off and enable_restart), and the en-toggle crossings in doc/crossings.rst.
+   * - RV-6
+     - low
+     - The schematics read as net lists, and the error budget quoted gm/I figures that no bench printed.
+     - fb_core and fb_startup are redrawn as circuits with their branch currents and node voltages beside them.
+     - ``op`` (``make op CORNER=...``) prints every core device's current, gm/I and V_DS - V_DSsat.
+
+Plan review of the resized core
+-------------------------------
+
+The resized core went to a reviewer with only the specification and its plan (equations, sizes and the figures of the sizing runs). These findings held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CR-1
+     - high
+     - At ff the current bows (it falls to 50 C and rises above), which leaves little margin to 400 ppm/C. MN1's drain equals its V_GS, 87 to 92 mV at 70 C, under 3 U_T.
+     - Longer MN1/MN2 at the same width was tried (L = 48 um). The fast corner then falls steadily, and the slow and fast corners end 1100 ppm/C apart, so it was not taken. MN1 and MN2 are instead built of 5/16 units two in series, which keeps the threshold of a 16 um device, lowers the drift at ss and ff, and quarters the area term of the offset.
+     - ``core`` in signoff/fb_core.toml at every corner (row core_tc). ``op`` prints MN1's margin.
+   * - CR-2
+     - medium
+     - The plan's figures came from two sizings.
+     - Every figure in the docs now comes from a named run of the drawn sizing.
+     - The runs named in the README.
+   * - CR-3
+     - medium
+     - The 1 mV threshold step misses its 1% target at tt and ss.
+     - Held. A higher overdrive (V_GR 0.56 V) gave 0.75% but -360 ppm/C at typical and -600 ppm/C at ff, so the drift was preferred. Listed in signoff/pending.
+     - ``core_step``.
+   * - CR-4
+     - medium
+     - The plan's mismatch budget left out two PMOS pairs and the slow corner's smaller V_X.
+     - Counted in the error budget. The offset of MN1/MN2 dominates, and the series-parallel units reduce it.
+     - ``mismatch`` with 30 samples (row common_sigma), trim bench rows trim_room_high and trim_room_low.
+   * - CR-5
+     - medium
+     - The PMOS cascode bias tracks the wrong way over the corners. MC2 has about 90 mV at ff and 70 C, and MP1's margin is about 50 mV at ss.
+     - Held and not changed. Removing MC2 was tried and moved the slow corner's drift to 541 ppm/C (see the failure notes).
+     - ``op`` prints mc2_margin_mv and mp1_margin_mv at each corner.
+   * - CR-6
+     - medium
+     - The plan gave no line figure.
+     - Measured on the whole block.
+     - ``line`` at every corner (row line).
+   * - CR-7
+     - medium
+     - Start-up and enable leakage at ff and 70 C were not sized.
+     - Held in part: the injector and the disable PMOS leak about 130 pA into vgp at ff and 70 C, 0.25% of I_C, above the plan's 0.1%. Its growth with temperature is inside the core's measured drift.
+     - ``core`` at fast_1p32V_70C includes it.
+   * - CR-8
+     - low
+     - No second stable state was found, and the plan did not show a ramp.
+     - The start-up keeps its MIM kick.
+     - ``loop`` at every corner, ``startup_core`` in signoff/fb_startup.toml (row startup_settle), ``startup_fast`` and ``startup_slow``.
+   * - CR-9
+     - low
+     - The plan said MNC1 ran at 85 times MNC2's density, but the sizes give 320.
+     - The schematic note and the failure notes say 320.
+     - ``op`` prints nd2 and vgn.

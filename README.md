@@ -1,6 +1,6 @@
 # fantail-bias
 
-fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, and MR is drawn longer than the self-cascode MN3/MN4 that sets its gate, so that its lower threshold cancels the mobility term of the current over temperature. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up with a MIM kick and an enable pin brings the core up from a ramped supply.
+fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: an MR overdrive near 0.3 V and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up with a MIM kick and an enable pin brings the core up from a ramped supply.
 
 Everything is transistors of the kit (sg13_lv_nmos, sg13_lv_pmos and one cap_cmim). The leaf cells are xschem schematics and the top level is hand-written SPICE.
 
@@ -16,7 +16,7 @@ Everything is transistors of the kit (sg13_lv_nmos, sg13_lv_pmos and one cap_cmi
       +--v---v---v---+  itrim   +------------------v+  iset   +---------+--> isrc_lna, isrc_mix, isrc_vco, isrc_bb
       |   fb_core    +--------->|      fb_trim      +-------->| fb_tree |--> isnk_lna, isnk_mix, isnk_vco, isnk_bb
       +------+-------+          +---------^---------+         +----^----+
-             | icas (I_C/4)               | vcn                     | vcp
+             | icas (I_C/2)               | vcn                     | vcp
              |             +--------------+-------------------------+--+
              +------------>|              fb_cascode_bias              |
                            +-------------------------------------------+

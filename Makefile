@@ -29,6 +29,7 @@ layout-png: layout
 # Each script draws its cell and writes CELL.gds in the folder magic runs in
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.magic.log"; exit 1; }
 

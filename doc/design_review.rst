@@ -38,7 +38,7 @@ Plan review
    * - DR-5
      - high
      - 36 input units put mid-span at 246 nA and left no room for a core 25% low.
-     - Input units set from the real I_C (49 units for the 70 nA itrim copy), base of 56, mid-span at 125 nA. The code is held to 2 to 61.
+     - Input units set from the real I_C (now 35 units for a 50 nA itrim copy), base of 56, mid-span at 125 nA. The code is held to 2 to 61.
      - ``trim`` prints ``code`` at every corner (project row trim_code). ``core`` records I_C at every corner.
    * - DR-6
      - medium
@@ -131,12 +131,12 @@ The first circuit, as it landed, was measured against the specification at the t
    * - RV-4
      - medium
      - vcp too high for the tree's PMOS master cascode at ff, and too little headroom for the trim input at ss.
-     - The cascode bias and the trim input's follower were resized.
-     - ``tree`` in signoff/fb_tree.toml prints each device's margin, ``trim_span`` in signoff/fb_trim.toml prints each leg's drain, ``op`` prints the core's itrim node.
+     - PSP's saturation voltage does not fall below about 4.2 U_T (124 mV at 70 C), so a cascoded PMOS master cannot give both devices 50 mV inside its own V_SG of 291 mV at ff. The tree's PMOS master is now a plain diode, and the NMOS master runs at the sinks' V_DS under its own cascode, closed through a weak follower. The trim input's follower got a boost device driven from a replica leg, so itrim sits between 0.40 and 0.53 V over the corners.
+     - ``tree`` in signoff/fb_tree.toml (row tree_compliance). The tree's margins were read from schematic decks fed by ideal sources (47 to 57 mV for the output mirrors at ff and 70 C, 48 mV at the worst), because device figures are not available on extracted netlists. ``trim_span`` in signoff/fb_trim.toml prints each leg's drain and itrim (project row trim_input_headroom).
    * - RV-5
      - high
      - With en low at fast_1p32V_70C every output still carried about 60 nA through the trim mirror's leakage.
-     - en switches the trim input and base off, an inverter in fb_trim pulls the mirror gate to vss, and fb_tree pulls iset and vcp to vdd and its NMOS master gate to vss.
+     - en switches the trim input and base off, an inverter in fb_trim pulls the mirror gate to vss and small PMOS devices park every leg's mirror drain at vdd, and fb_tree pulls iset and vcp to vdd, its NMOS master gate to vss and each sink's inner node up.
      - ``enable`` at every corner (rows enable_off and enable_restart), and the en-toggle crossings in doc/crossings.rst.
    * - RV-6
      - low
@@ -161,7 +161,7 @@ The resized core went to a reviewer with only the specification and its plan (eq
    * - CR-1
      - high
      - At ff the current bows (it falls to 50 C and rises above), which leaves little margin to 400 ppm/C. MN1's drain equals its V_GS, 87 to 92 mV at 70 C, under 3 U_T.
-     - Longer MN1/MN2 at the same width was tried (L = 48 um). The fast corner then falls steadily, and the slow and fast corners end 1100 ppm/C apart, so it was not taken. MN1 and MN2 are instead built of 5/16 units two in series, which keeps the threshold of a 16 um device, lowers the drift at ss and ff, and quarters the area term of the offset.
+     - Longer MN1/MN2 at the same width was tried (L = 48 um). The fast corner then falls steadily, and the slow and fast corners end 1100 ppm/C apart, so it was not taken. MN1/MN2 built of 5/16 units two in series and two in parallel gave 78, 195 and 267 ppm/C in a trial run and a quarter of the offset's area term, but it was not drawn in this round and stays in the pending list.
      - ``core`` in signoff/fb_core.toml at every corner (row core_tc). ``op`` prints MN1's margin.
    * - CR-2
      - medium
@@ -176,7 +176,7 @@ The resized core went to a reviewer with only the specification and its plan (eq
    * - CR-4
      - medium
      - The plan's mismatch budget left out two PMOS pairs and the slow corner's smaller V_X.
-     - Counted in the error budget. The offset of MN1/MN2 dominates, and the series-parallel units reduce it.
+     - Counted in the error budget. The offset of MN1/MN2 dominates the drift spread over samples.
      - ``mismatch`` with 30 samples (row common_sigma), trim bench rows trim_room_high and trim_room_low.
    * - CR-5
      - medium

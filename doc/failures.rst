@@ -31,7 +31,7 @@ The core's PMOS cascode gate vcpc is set by the weak diode MB, which carries no 
 Trim mirror: unit size, diode connection and leakage
 -----------------------------------------------------
 
-A 1 um / 4 um unit at 1.43 nA needs a negative V_GS at ff and 70 C, so the unit is 0.3 um / 20 um. At that current the unit's V_GS (0.13 V) is below the input's cascode drain, so the input diode is closed through a source follower (MF with the load MB) and compensated by the NMOS capacitor MK. Leg switches scaled with the leg passed up to 18.7 nA of gate tunnelling current at ff and 70 C, so every switch is minimum size. An off switch at V_GS = 0 still leaked 0.6 to 1.4 nA at ff and 70 C, so each leg has a PMOS that parks its switch source at vdd when the leg is off. The off legs now leak 2.4 pA in total.
+A 1 um / 4 um unit at 1.43 nA needs a negative V_GS at ff and 70 C, so the unit is 0.3 um / 20 um. At that current the unit's V_GS (0.13 V) is below the input's cascode drain, so the input diode is closed through a source follower (MF with the load MB) and compensated by the capacitor MK. Leg switches scaled with the leg passed up to 18.7 nA of gate tunnelling current at ff and 70 C, so every switch is minimum size. An off switch at V_GS = 0 still leaked 0.6 to 1.4 nA at ff and 70 C, so each leg has a PMOS that parks its switch source at vdd when the leg is off. The off legs now leak 2.4 pA in total.
 
 Tree sink error from stacked masters
 ------------------------------------
@@ -59,3 +59,18 @@ Removing the diode cascode moved the slow corner
 -------------------------------------------------
 
 The low-voltage cascode on the mirror's diode (MC2, diode taken at its drain) runs with only about 90 mV across it at ff and 70 C. Taking the diode at MP2's own drain and dropping MC2 cured that, but MP2 then sat 0.25 V further from the other mirror units in V_DS, and the slow corner's drift went from 283 to 541 ppm/C in a trial run. MC2 stays, and its thin margin at ff is recorded by the ``op`` bench.
+
+Trim input headroom over the corners
+------------------------------------
+
+With a plain source follower closing the trim input's diode, itrim moved about 0.37 V between ss at 0 C and ff at 70 C, because vgt and the follower's V_GS both fall with the corner. The window was only 0.17 V wide (at most 0.55 V at ss for the core's cascoded copy, at least about 0.38 V at ff for the input cascode's margin), so no follower size fitted. A boost device MX, driven from the drain of a replica leg in the array, now raises the follower current when the mirror runs fast, and a 10/10 NMOS capacitor on that drain keeps the loop's phase margin near 60 degrees. The NMOS gate capacitor MK on itrim leaked 1.3 to 1.6 nA at ff and 70 C and is now a PMOS in accumulation (30 pA).
+
+Leakage with en low
+-------------------
+
+Pulling the trim mirror's gate line to vss was not enough: at ff and 70 C each unit still passes about 0.44 nA at V_GS = 0, and 28 nA reached iset with every bit high. Each leg and the base now have a small PMOS, gated by en, that parks the mirror drain at vdd, which turns the cascodes off from iset. In the tree a sink with its gate at vss still leaked 8.6 nA at ff and 70 C through its cascode, so each sink's inner node is lifted by a PMOS while en is low.
+
+Cascoded PMOS master at the fast corner
+---------------------------------------
+
+PSP's saturation voltage does not fall below about 4.2 U_T (124 mV at 70 C). In a cascoded diode the mirror and its cascode share the master's own V_SG, 291 mV at ff and 70 C, and both cannot keep 50 mV, whatever vcp is. The tree's PMOS master is now a plain diode, which puts the outputs 0.3 to 0.9% below I_T (common to all eight, so trim removes it). The NMOS master now runs at the sinks' V_DS under its own cascode, closed through a weak follower, and a separate generator holds the sink cascodes' gate so that the sink mirrors sit near 180 mV at every corner.

@@ -247,8 +247,8 @@ set row {DP0 MP1a MP2a MP3a MP7a MP8 MP7b MP3b MP2b MP1b DP1}
 set track_y {MP1 104.0 MP2 104.7 MP3 105.4 MP7 106.1 MP8 106.8}
 set k 0
 foreach name $row {
-    set w [expr {[string match MP7* $name] ? 0.92 : 1}]
-    place sg13_lv_pmos $name [expr {18.0 + 2.23 * $k + (1 - $w) / 2.0}] 108.0 270 $w 20
+    set l [expr {[string match MP7* $name] ? 21.74 : 20}]
+    place sg13_lv_pmos $name [expr {18.0 + 2.23 * $k}] 108.0 270 1 $l
     incr k
 }
 dummy DP0

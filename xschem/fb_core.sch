@@ -31,7 +31,7 @@ T {triode, as wide as MR} 1070 898 0 0 0.2 0.2 {}
 T {a fifth of MN1, feeds MB} 1550 718 0 0 0.2 0.2 {}
 T {weak diode, vcpc sits about
 0.55 V below vdd} 1550 78 0 0 0.2 0.2 {}
-T {1.84/20 copy for itrim} 2070 78 0 0 0.2 0.2 {}
+T {2/21.74, itrim 50 nA at typ} 2070 78 0 0 0.2 0.2 {}
 T {2/1 cascode} 2070 338 0 0 0.2 0.2 {}
 T {1/20, half a unit} 2550 78 0 0 0.2 0.2 {}
 T {1/1 cascode} 2550 338 0 0 0.2 0.2 {}
@@ -180,7 +180,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=MN3 l=172u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 920 0 0 {name=MN4 l=172u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 740 0 0 {name=MN6 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 100 0 0 {name=MB l=100u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MP7 l=20u w=1.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MP7 l=21.74u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 360 0 0 {name=MC7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 100 0 0 {name=MP8 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 360 0 0 {name=MC8 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

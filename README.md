@@ -32,32 +32,41 @@ Everything is transistors of the kit (sg13_lv_nmos, sg13_lv_pmos and one cap_cmi
 
 ## Results
 
-All figures are from `signoff run signoff/fantail_bias.toml` on the schematic netlists (no layout is drawn yet), with every output loaded by the next-stage cascode mirror input of `tb/next_stage.spice`. The last column gives the worst corner where it is not typical.
+All five cells are drawn. The figures below come from one `signoff run signoff/fantail_bias.toml` on the extracted cells (Magic extraction with capacitance, plus the estimated wire loads between blocks in `spice/fantail_bias.spice`), with every output loaded by the next-stage cascode mirror input of `tb/next_stage.spice`. The core's own drift comes from `signoff run signoff/fb_core.toml`, the start-up's from `signoff/fb_startup.toml`, the trim span from `signoff/fb_trim.toml` and the tree's compliance from `signoff/fb_tree.toml`, each on its drawn cell.
 
 | Row | Limit | Typical | Worst over the three corners |
 |---|---|---|---|
-| Output error at mid code (function_typ) | 5% | 0.44% | 4.91% at fast_1p32V_70C (row function, 35%) |
-| Output error after trim, 1.08 to 1.32 V, 0 to 70 C (accuracy) | 5% | 0.85% | 3.69% at fast_1p32V_70C |
-| Temperature coefficient, box method (tc) | 400 ppm/C | 107 ppm/C | 692 ppm/C at fast_1p32V_70C, not met |
-| Line sensitivity (line) | 4 %/V | 3.10 %/V | 5.44 %/V at fast_1p32V_70C, not met |
-| Supply rejection, fractional current over fractional supply (line bench) | | 0.037 | 0.065 at fast_1p32V_70C |
-| Branch mismatch sigma, 30 samples (mismatch) | 1.5% | 0.58% | typical only |
-| Sink change from 0.35 to 1.0 V (sink_compliance) | 2% | | 0.57% at slow_1p08V_0C |
-| Source change from 0 to 0.73 V (source_compliance) | 2% | | 0.007% at slow_1p08V_0C |
-| Settling after a 10 us ramp (startup_fast) | 100 us | 25.3 us | 27.3 us at slow_1p08V_0C |
+| Output error at mid code (function_typ) | 5% | 0.25% | 4.55% at fast_1p32V_70C (row function, 35%) |
+| Output error after trim, 1.08 to 1.32 V, 0 to 70 C (accuracy) | 5% | 1.19% | 1.89% at slow_1p08V_0C |
+| Temperature coefficient, box method (tc) | 400 ppm/C | 126 ppm/C | 389 ppm/C at slow_1p08V_0C |
+| Temperature coefficient over 30 mismatch samples (tc_mismatch) | 400 ppm/C each | 95 to 506 ppm/C | 1 sample above, not met |
+| Line sensitivity (line) | 4 %/V | 1.84 %/V | 2.17 %/V at slow_1p08V_0C |
+| Branch mismatch sigma, 30 samples (mismatch) | 1.5% | 0.92% | typical only |
+| Common sigma of the mean output, 30 samples (common_sigma) | 3% | 3.71%, not met | typical only |
+| Sink change from 0.35 to 1.0 V (sink_compliance) | 2% | | 0.69% at slow_1p08V_0C |
+| Source change from 0 to 0.73 V (source_compliance) | 2% | | 0.008% at slow_1p08V_0C |
+| Settling after a 10 us ramp (startup_fast) | 100 us | | 173 to 212 us, not met |
 | Settling after a 1 ms ramp (startup_slow) | 100 us | 0 us (settled within the ramp) | 0 us |
-| Smallest output after either ramp (startup_*_live) | at least 125 nA | 250.9 nA | 248.5 nA at slow_1p08V_0C |
-| Core loop crossings of unity, 5 to 150 nA (core_loop) | exactly 1 | 1 | 0 at fast_1p32V_70C, not met |
-| Own power (power) | 1.5 uW | 1.27 uW | typical only |
-| Stretch: temperature coefficient at typical (tc_stretch) | 180 ppm/C | 107 ppm/C | |
-| Stretch: own power (power_stretch) | 0.8 uW | 1.27 uW, not met | |
+| Smallest output after either ramp (startup_*_live) | at least 125 nA | | 239 nA at fast_1p32V_70C |
+| Core loop crossings of unity, 5 to 150 nA (core_loop) | exactly 1 | 1 | 1 at every corner |
+| Largest output with en low, code 63 (enable_off) | 1 nA | | 0.17 nA at fast_1p32V_70C |
+| Settling after en rises (enable_restart) | 100 us | | 155 to 166 us, not met |
+| Own power (power) | 1.5 uW | 1.09 uW | typical only |
+| Stretch: temperature coefficient at typical (tc_stretch) | 180 ppm/C | 126 ppm/C | |
+| Stretch: own power (power_stretch) | 0.8 uW | 1.09 uW, not met | |
+| Core drift on the drawn core (core_tc, signoff/fb_core.toml) | 400 ppm/C | 88 ppm/C | 368 ppm/C at fast_1p32V_70C |
+| Core settling on the drawn start-up (startup_settle, signoff/fb_startup.toml) | 100 us | | 152 to 172 us, not met |
+| Trim half range (trim_span, signoff/fb_trim.toml) | at least 35% | 36.0% | 35.96% at fast_1p32V_70C |
+| Tree compliance (tree_compliance, signoff/fb_tree.toml) | 2% | | 0.69% at slow_1p08V_0C |
 | Model against transistors (model) | 2% | not built | |
 
-Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending` with its figure and reason. The design's error budget is in `doc/error_budget.rst`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+The drawn cells take 9036 um^2 (fb_core), 303 um^2 (fb_startup), 14152 um^2 (fb_trim), 1147 um^2 (fb_cascode_bias) and 11467 um^2 (fb_tree), as signoff measures them. Pictures of each are in `doc/layout_*.png` (`make layout-png`).
+
+Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending` with its figure and reason. The corner crossings are in `doc/crossings.rst`, the error budget in `doc/error_budget.rst`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Tcl 8.6 with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in the pending list the verdict is SIGNOFF OPEN at best.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Tcl 8.6 with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in the pending list the verdict is SIGNOFF OPEN at best.
 
 ## Use
 
@@ -69,6 +78,10 @@ On a fresh machine, from the top of a clone:
 | `make check` | what CI runs: the tcltest cases, then `signoff run` on each configuration in `signoff/` |
 | `make test` | the tcltest cases of the measurement scripts only |
 | `make bench BENCH=line CORNER=slow_1p08V_0C` | one bench at one corner |
+| `make layout` | runs the Magic script of each cell in `layout/` and writes its GDS in `build/layout/` |
+| `make op CORNER=fast_1p32V_70C` | every core device's current, gm/I and V_DS - V_DSsat, and the core's change for a 1 mV threshold step, on the schematic |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the corners, written to `doc/crossings.rst` |
+| `make layout-png` | the layout pictures in `doc/`, drawn with the klayout module of `$PYTHON_EXE` |
 
 `.ci/run` installs what is missing and calls `make check`.
 
@@ -80,6 +93,7 @@ On a fresh machine, from the top of a clone:
 | `spice/` | `fantail_bias.spice`, the top level, with estimated wire loads between blocks |
 | `tb/` | benches as plain ngspice decks, and the next-stage load |
 | `scripts/` | Tcl measurement, trim search and the table printer |
-| `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits copies and the pending list |
+| `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults (schematic and layout) in `tests/faults/` |
+| `layout/` | one Magic script for each cell, placing the kit's devices by hand |
+| `signoff/` | the configurations (the whole block and each drawn cell), the locked limits copies, the pending list, and the crossings configuration in `signoff/crossings/` |
 | `doc/` | error budget, design review table, failure notes |

@@ -6,7 +6,7 @@ The trim search sets the mean of the eight outputs to 250 nA at 27 C and 1.2 V. 
 Systematic error after trim
 ---------------------------
 
-The figures in the last column come from ``signoff run signoff/fantail_bias.toml`` on the schematic netlists at typ_1p20V_27C (benches ``temperature``, ``line``, ``trim`` and ``function``).
+The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the extracted cells (benches ``temperature``, ``line``, ``trim`` and ``function``), worst over typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_70C.
 
 .. list-table::
    :header-rows: 1
@@ -14,57 +14,54 @@ The figures in the last column come from ``signoff run signoff/fantail_bias.toml
    * - Contributor
      - At the row limits
      - Design target
-     - This circuit at typical
+     - This circuit, worst corner
    * - Temperature span (box TC times 70 C)
      - 2.8% (400 ppm/C)
      - 1.4% (200 ppm/C)
-     - 0.75% (107 ppm/C)
+     - 2.72% (389 ppm/C at slow, 126 ppm/C at typical)
    * - Line error (line figure times 0.24 V)
      - 0.96% (4 %/V)
      - 0.48% (2 %/V)
-     - 0.74% (3.10 %/V)
+     - 0.52% (2.17 %/V at slow, 1.84 %/V at typical)
    * - Trim quantization (half the largest step, 1/(2 x 56))
      - 0.89%
      - 0.89%
-     - 0.89% (the chosen code 32 leaves the mean 0.39% high)
+     - 0.89% (codes 32 to 36 chosen over the corners)
    * - Branch systematics (sinks against sources, load voltage, cascodes)
      - 0.5%
      - 0.3%
-     - 0.09% (sinks 250.86 nA, sources 251.09 nA)
+     - 0.1% to 0.9% common to all outputs from the tree's plain PMOS master diode, which trim removes
    * - Sum
      - 5.15%
      - 3.07%
-     - 2.47%
+     - 4.2%
 
-The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 0.85% at typical, 1.23% at slow_1p08V_0C and 3.69% at fast_1p32V_70C. The fast corner is high because the outputs drift 692 ppm/C there (see the pending list).
+The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 1.19% at typical and 1.89% at slow_1p08V_0C, the worst corner.
+
+The core alone, drawn and extracted (``signoff run signoff/fb_core.toml``), drifts 88 ppm/C at typical, 303 ppm/C at slow and 368 ppm/C at fast, so the 200 ppm/C design target holds at typical only. Its operating point, device by device, is printed by ``make op`` (bench ``op`` on the schematic).
 
 Branch mismatch
 ---------------
 
-Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the NMOS master and PMOS copy that only the sinks share. With gm/I of 23.8 (n) and 21.1 (p) at the operating point and the kit's 3.9 and 2.2 mV um, the estimate is:
+Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.92%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy will be the systematic error plus 3 sigma, 1.19% + 2.76% at typical on these figures.
+
+The mismatch that trim must absorb
+----------------------------------
+
+Mismatch in the core and the trim input moves all eight outputs together. Over the same 30 samples the mean output has a sigma of 3.71% of its mean (row common_sigma, 3%, not met). The estimate behind it:
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
-     - W x L
-     - Sigma of the current
-   * - Sink output
-     - 308 um^2
-     - 0.53%
-   * - Source output
-     - 160 um^2
-     - 0.37%
-   * - NMOS master and PMOS copy, shared by the sinks
-     - 154 and 80 um^2
-     - 0.91% together
-   * - Spread of the eight outputs, E[s^2] = 1/2 (sigma_sink^2 + sigma_source^2) + (2/7) sigma_shared^2
-     -
-     - 0.67%
+     - Sigma of I_C or of the outputs
+   * - MN1/MN2 offset, 0.46 mV over V_X of 63 mV, I_C proportional to V_X^2
+     - 1.5% (1.6% at slow, where V_X is 57 mV)
+   * - MR and MN3/MN4, about 1.2% of I_C per mV (``core_step``)
+     - 0.5%
+   * - PMOS mirror pairs MP1:MP2, MP3:MP2 and MP7:MP2 at gm/I near 14
+     - 1.0% together
+   * - Trim input against base and legs, tree masters
+     - about 1%
 
-The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C) gives a mean spread of 0.58%, against the 1.5% row and the 0.75% target. The datasheet's total accuracy will be the systematic error plus 3 sigma, 2.47% + 1.75% at typical on today's figures.
-
-The mismatch that trim must absorb
-----------------------------------
-
-Mismatch in the core and the trim input moves all eight outputs together. Trim removes it, but only within its window. The same 30 samples put the mean output at a sigma of 23 nA, 9% of the mean, so the 3-sigma common error is about 27%. The trim reaches a core between 0.74 and 1.56 times its typical current, and the process corners already use part of that (the core's itrim copy is 69.7 to 73.0 nA over the three corners, against 70.4 nA at typical). A die 3 sigma low at a slow corner therefore cannot be trimmed back to 250 nA. The core's matched pairs (MN1 against MN2, MR against MN3/MN4, and the PMOS mirror) have to grow before the layout is drawn, and this case stays in the pending list until they do.
+The trim window holds three of these sigmas at every corner: the chosen code leaves room for a die 57% high and 23% low (rows trim_room_high and trim_room_low, at least 9%). The MN1/MN2 offset also moves each die's drift by about 49 ppm/C per sigma, which is why one of the 30 samples exceeds 400 ppm/C (row tc_mismatch). Building MN1 and MN2 from 5/16 units two in series and two in parallel would quarter that term (see the pending list).

@@ -74,3 +74,8 @@ Cascoded PMOS master at the fast corner
 ---------------------------------------
 
 PSP's saturation voltage does not fall below about 4.2 U_T (124 mV at 70 C). In a cascoded diode the mirror and its cascode share the master's own V_SG, 291 mV at ff and 70 C, and both cannot keep 50 mV, whatever vcp is. The tree's PMOS master is now a plain diode, which puts the outputs 0.3 to 0.9% below I_T (common to all eight, so trim removes it). The NMOS master now runs at the sinks' V_DS under its own cascode, closed through a weak follower, and a separate generator holds the sink cascodes' gate so that the sink mirrors sit near 180 mV at every corner.
+
+Slow settling of the resized core
+---------------------------------
+
+The resized core misses the 100 us settling rows (startup_fast 173 to 212 us, startup_settle 152 to 172 us, enable_restart 155 to 166 us on the extracted cells). The start-up injects until V_GR passes the sense device, which leaves the core near 60% of its current, and V_GR then creeps to its final value with a time constant near 50 us. MR, MN3 and MN4 are 1 um wide and 129 to 172 um long, so vgr carries about 4 pF, and the loop's net conductance there is only the difference between the gm of the MN3/MN4 stack and MR's, well under 0.3 uS. A weaker sense device (MSS 0.15/4 in place of 1/1) was tried and gave 141 to 168 us. Halving the width and length of MR, MN3 and MN4 keeps their W/L and quarters the capacitance. In a trial run with the start-up and real loads, that core settled in 31 to 52 us, drifted 127, 342 and 219 ppm/C at tt, ss and ff (with MN3/MN4 at 0.5/104 to keep the overdrive), and moved 0.79 to 0.95% for a 1 mV threshold step. It is not drawn yet: with gate contacts down both sides of a 0.5 um device, the generator's end pads sit 0.18 um from the gate strips on metal2, under the 0.21 um rule, so the column of long devices needs its own contacts at the ends.

@@ -89,31 +89,62 @@ proc strap_side {name x} {
     rect metal1 [expr {min($x, $edge)}] [expr {$y - 0.5}] [expr {max($x, $edge)}] [expr {$y + 0.5}]
 }
 
-# MN3, MR and MN4 in one column, MR in the middle, with a dummy on each side
-set column {DL 2.0 172 MN3 4.23 172 MR 6.46 129 MN4 8.69 172 DR 10.92 172}
+# MN3, MR and MN4 in one column, MR in the middle, with a dummy on each side.
+# At 0.5 um width the generator's metal2 end pads would sit too close to the
+# gate strips, so these devices come with metal1 pads only and each end that
+# needs metal2 gets its own via1 landing just beyond the device.
+set column {DL 2.0 142 MN3 4.23 142 MR 6.46 86 MN4 8.69 142 DR 10.92 142}
 foreach {name x l} $column {
-    place sg13_lv_nmos $name $x 2.0 90 1 $l
+    set pads [expr {[string match D? $name] ? {} : {viasrc 0 viadrn 0}}]
+    place sg13_lv_nmos $name $x 2.0 90 0.5 $l {*}$pads
 }
 dummy DL
 dummy DR
 strap_side DL 1.1
 strap_side DR 13.55
 
+# Metal1 from an end pad to a via1 landing 0.5 um beyond it, kept clear of the
+# gate contact strips that run past the device ends; returns the landing's y.
+# The landing sits 0.1 um left of centre, away from the next gate strip.
+proc end_landing {name side} {
+    set x [cx $name]
+    set xl [expr {$x - 0.1}]
+    if {$side eq "top"} {
+        set pad [top $name]
+        set y [expr {$pad + 0.5}]
+        rect metal1 [expr {$x - 0.18}] [expr {$pad - 0.15}] [expr {$x + 0.18}] $y
+    } else {
+        set pad [bottom $name]
+        set y [expr {$pad - 0.5}]
+        rect metal1 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$pad + 0.15}]
+    }
+    rect metal1 [expr {$xl - 0.25}] [expr {$y - 0.25}] [expr {$xl + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$xl - 0.15}] [expr {$y - 0.15}] [expr {$xl + 0.15}] [expr {$y + 0.15}]
+    rect metal2 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$xl + 0.2}] [expr {$y + 0.2}]
+    return $y
+}
+
 # MR is the resistor, and all three gates are on vgr
-rect metal2 5.67 2.45 6.75 131.23
-rect metal2 7.90 2.45 8.98 131.23
-diode_top MN3
+rect metal2 [expr {[right MN3] - 0.29}] 2.45 [expr {[lindex $dev(MR) 0] + 0.29}] [expr {[top MR] - 0.3}]
+rect metal2 [expr {[right MR] - 0.29}] 2.45 [expr {[lindex $dev(MN4) 0] + 0.29}] 99.65
+
+# MN3's drain to its gate strip on the right, above the device
+set y [end_landing MN3 top]
+rect metal2 [expr {[cx MN3] - 0.3}] [expr {$y - 0.2}] [right MN3] [expr {$y + 0.2}]
+rect metal2 [expr {[right MN3] - 0.29}] [expr {[top MN3] - 1.0}] [right MN3] [expr {$y + 0.2}]
 
 # MR and MN4 sources to vss
 strap_end MR 1.1
 strap_end MN4 1.1
 
 # vm runs from the foot of MN3 to the head of MN4
-via [cx MN3] [bottom MN3] via2 via3
-rect metal4 [expr {[cx MN3] - 0.2}] 2.0 [expr {[cx MN3] + 0.2}] [expr {[top MN4] + 0.15}]
-via [cx MN3] [top MN4] via3
-rect metal3 [cx MN3] [expr {[top MN4] - 0.15}] [cx MN4] [expr {[top MN4] + 0.15}]
-via [cx MN4] [top MN4] via2
+set vm_low [end_landing MN3 bottom]
+set vm_high [end_landing MN4 top]
+via [expr {[cx MN3] - 0.1}] $vm_low via2 via3
+rect metal4 [expr {[cx MN3] - 0.3}] 1.4 [expr {[cx MN3] + 0.1}] [expr {$vm_high + 0.15}]
+via [expr {[cx MN3] - 0.1}] $vm_high via3
+rect metal3 [expr {[cx MN3] - 0.1}] [expr {$vm_high - 0.15}] [expr {[cx MN4] - 0.1}] [expr {$vm_high + 0.15}]
+via [expr {[cx MN4] - 0.1}] $vm_high via2
 
 # MN1 and MN2 as a 3 x 3 common-centroid array of 5/16 units, MN1 in the centre,
 # inside a ring of dummies
@@ -185,7 +216,7 @@ track [bottom $unit(2,1)] $vx_left [expr {$left + 0.9}] $vx_left $left
 track [bottom $unit(2,1)] [expr {$right - 0.9}] $vx_right $vx_right $right
 track [top $unit(2,1)] $nd2_left [expr {$left + 0.9}] $nd2_left $left
 track [top $unit(2,1)] [expr {$right - 0.9}] $nd2_right $nd2_right $right
-track [bottom $unit(3,1)] [cx MR] $vx_right [list $vx_left $vx_right] [list $left $centre $right]
+track [bottom $unit(3,1)] [expr {[cx MR] - 0.1}] $vx_right [list $vx_left $vx_right] [list $left $centre $right]
 track [top $unit(3,1)] $nd2_left $nd2_right [list $nd2_left $nd2_right] [list $left $centre $right]
 
 via $vss_x [bottom MN1] via2 via3
@@ -198,9 +229,10 @@ for {set row 1} {$row < 4} {incr row} {
 }
 
 # vx from the head of MR down to the tracks
-via [cx MR] [top MR] via2 via3
-rect metal4 [expr {[cx MR] - 0.2}] [bottom $unit(3,1)] [expr {[cx MR] + 0.2}] [top MR]
-via [cx MR] [bottom $unit(3,1)] via3
+set vx_y [end_landing MR top]
+via [expr {[cx MR] - 0.1}] $vx_y via2 via3
+rect metal4 [expr {[cx MR] - 0.3}] [bottom $unit(3,1)] [expr {[cx MR] + 0.1}] $vx_y
+via [expr {[cx MR] - 0.1}] [bottom $unit(3,1)] via3
 
 # Substrate ties around the long column and the array
 tie psubdiff psubdiffcont 0.7 0.7 48.7 1.5

@@ -23,7 +23,7 @@ not reach V_X through DIBL} 590 538 0 0 0.2 0.2 {}
 T {5/16 unit in weak inversion} -110 718 0 1 0.2 0.2 {}
 T {eight MN1 units, K = 8} 590 718 0 0 0.2 0.2 {}
 T {triode, in place of the resistor.
-MR and MN3/MN4 are long and 1 um
+MR and MN3/MN4 are long and 0.5 um
 wide on one gate, so their
 thresholds cancel} 370 898 0 1 0.2 0.2 {}
 T {saturated, as wide as MR} 1070 718 0 0 0.2 0.2 {}
@@ -36,21 +36,21 @@ T {2/1 cascode} 2070 338 0 0 0.2 0.2 {}
 T {1/20, half a unit} 2550 78 0 0 0.2 0.2 {}
 T {1/1 cascode} 2550 338 0 0 0.2 0.2 {}
 T {branch 1
-I_C 54 nA, vgn 154 mV
+I_C 55 nA, vgn 155 mV
 (typ, tb/op.spice)} -60 -150 0 0 0.25 0.25 {layer=4}
 T {branch 2
-I_C 54 nA, vgp 773 mV
-nd2 299 mV, V_X 63 mV
+I_C 55 nA, vgp 765 mV
+nd2 305 mV, V_X 63 mV
 (typ, tb/op.spice)} 420 -180 0 0 0.25 0.25 {layer=4}
 T {branch 3
-I_C 54 nA, V_GR 484 mV
+I_C 55 nA, V_GR 576 mV
 (typ, tb/op.spice)} 900 -150 0 0 0.25 0.25 {layer=4}
 T {cascode bias
-MB 11 nA, vcpc 643 mV
+MB 8 nA, vcpc 629 mV
 (typ, tb/op.spice)} 1380 -150 0 0 0.25 0.25 {layer=4}
-T {itrim 54 nA
+T {itrim 50 nA
 (typ, tb/op.spice)} 1900 -120 0 0 0.25 0.25 {layer=4}
-T {icas 27 nA
+T {icas 29 nA
 (typ, tb/op.spice)} 2380 -120 0 0 0.25 0.25 {layer=4}
 T {fb_core} -480 -330 0 0 0.6 0.6 {}
 T {Resistorless beta multiplier. MR, a long NMOS in triode, takes the place of the resistor.} -480 -260 0 0 0.3 0.3 {}
@@ -175,9 +175,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 20 560 0 1 {name=MNC1 l=6u w=0.3u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 560 0 0 {name=MNC2 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 740 0 1 {name=MN1 l=16u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 740 0 0 {name=MN2 l=16u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 1 {name=MR l=129u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=MN3 l=172u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 920 0 0 {name=MN4 l=172u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 1 {name=MR l=86u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=MN3 l=142u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 920 0 0 {name=MN4 l=142u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 740 0 0 {name=MN6 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 100 0 0 {name=MB l=100u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MP7 l=21.74u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -116,18 +116,18 @@ The first circuit, as it landed, was measured against the specification at the t
    * - RV-1
      - high
      - MR's overdrive near 50 mV made the core fragile: a 1 mV step of MR's threshold moved I_C by 2.1%, the outputs' drift spanned 91 to 707 ppm/C over 30 samples (5 above 400), and the common sigma was 9%.
-     - MR and MN3/MN4 at the same width on one gate, at an MR overdrive near 0.3 V (V_GR 0.49 V at typical), MN1/MN2 larger and at an inversion level that balances the drift across corners. See the failure notes for what did not work.
-     - ``core_step`` prints the step at each corner (-1.16%, -1.35% and -0.86%, so the 1% target is missed at tt and ss). ``temperature`` with 30 samples (row tc_mismatch) and ``mismatch`` (row common_sigma). ``core`` in signoff/fb_core.toml (row core_tc).
+     - MR and MN3/MN4 at the same width (0.5 um) on one gate, V_GR near 0.58 V at typical, MN1/MN2 larger and at an inversion level that balances the drift across corners. See the failure notes for what did not work.
+     - ``core_step`` prints the step at each corner (-0.75%, -0.90% and -0.54% at tt, ss and ff). ``temperature`` with 30 samples (row tc_mismatch, 105 to 454 ppm/C, one sample over) and ``mismatch`` (row common_sigma, 3.63%, not met). ``core`` in signoff/fb_core.toml (row core_tc, 85 to 343 ppm/C).
    * - RV-2
      - medium
      - The core ran 140 nA a branch, own power was 1.27 uW and core_loop found no crossing at fast_1p32V_70C.
-     - The core runs near 54 nA a branch, itrim is a full copy of it into a 35-unit trim input, and icas is half of it.
-     - ``loop`` finds one crossing at every corner. ``function`` prints own power (row power, stretch power_stretch).
+     - The core runs near 54 nA a branch, itrim is a copy of it (MP7 2/21.74, 50 nA) into a 35-unit trim input, and icas is about half of it.
+     - ``loop`` finds one crossing at every corner. ``function`` prints own power (1.09 uW, row power; the 0.8 uW stretch is missed).
    * - RV-3
      - medium
      - Line sensitivity was 3.10 %/V at typical and 5.44 %/V at fast_1p32V_70C.
      - The longer MN1/MN2 and MNC1's larger offset hold MN2's drain further from its knee. The PMOS mirror is unchanged.
-     - ``line`` at every corner (row line).
+     - ``line`` at every corner (row line, 1.75 %/V at typical, 2.04 %/V at slow).
    * - RV-4
      - medium
      - vcp too high for the tree's PMOS master cascode at ff, and too little headroom for the trim input at ss.
@@ -137,7 +137,7 @@ The first circuit, as it landed, was measured against the specification at the t
      - high
      - With en low at fast_1p32V_70C every output still carried about 60 nA through the trim mirror's leakage.
      - en switches the trim input and base off, an inverter in fb_trim pulls the mirror gate to vss and small PMOS devices park every leg's mirror drain at vdd, and fb_tree pulls iset and vcp to vdd, its NMOS master gate to vss and each sink's inner node up.
-     - ``enable`` at every corner (rows enable_off and enable_restart), and the en-toggle crossings in doc/crossings.rst.
+     - ``enable`` at every corner (row enable_off, 0.17 nA at worst; row enable_restart, 99.8 to 109 us, not met), and the en-toggle crossings in doc/crossings.rst.
    * - RV-6
      - low
      - The schematics read as net lists, and the error budget quoted gm/I figures that no bench printed.
@@ -162,7 +162,7 @@ The resized core went to a reviewer with only the specification and its plan (eq
      - high
      - At ff the current bows (it falls to 50 C and rises above), which leaves little margin to 400 ppm/C. MN1's drain equals its V_GS, 87 to 92 mV at 70 C, under 3 U_T.
      - Longer MN1/MN2 at the same width was tried (L = 48 um). The fast corner then falls steadily, and the slow and fast corners end 1100 ppm/C apart, so it was not taken. MN1/MN2 built of 5/16 units two in series and two in parallel gave 78, 195 and 267 ppm/C in a trial run and a quarter of the offset's area term, but it was not drawn in this round and stays in the pending list.
-     - ``core`` in signoff/fb_core.toml at every corner (row core_tc). ``op`` prints MN1's margin.
+     - ``core`` in signoff/fb_core.toml at every corner (row core_tc, 343 ppm/C at ff). ``op`` prints MN1's margin (-35 mV at ff and 70 C).
    * - CR-2
      - medium
      - The plan's figures came from two sizings.
@@ -171,8 +171,8 @@ The resized core went to a reviewer with only the specification and its plan (eq
    * - CR-3
      - medium
      - The 1 mV threshold step misses its 1% target at tt and ss.
-     - Held. A higher overdrive (V_GR 0.56 V) gave 0.75% but -360 ppm/C at typical and -600 ppm/C at ff, so the drift was preferred. Listed in signoff/pending.
-     - ``core_step``.
+     - Held. With 1 um devices a higher overdrive broke the drift. MR, MN3 and MN4 are now 0.5 um wide and a little longer than half, so V_GR rose to 0.58 V with the drift kept inside 400 ppm/C.
+     - ``core_step``: -0.75%, -0.90% and -0.54%.
    * - CR-4
      - medium
      - The plan's mismatch budget left out two PMOS pairs and the slow corner's smaller V_X.

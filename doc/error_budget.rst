@@ -18,15 +18,15 @@ The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the 
    * - Temperature span (box TC times 70 C)
      - 2.8% (400 ppm/C)
      - 1.4% (200 ppm/C)
-     - 2.72% (389 ppm/C at slow, 126 ppm/C at typical)
+     - 2.59% (371 ppm/C at slow, 111 ppm/C at typical)
    * - Line error (line figure times 0.24 V)
      - 0.96% (4 %/V)
      - 0.48% (2 %/V)
-     - 0.52% (2.17 %/V at slow, 1.84 %/V at typical)
+     - 0.49% (2.04 %/V at slow, 1.75 %/V at typical)
    * - Trim quantization (half the largest step, 1/(2 x 56))
      - 0.89%
      - 0.89%
-     - 0.89% (codes 32 to 36 chosen over the corners)
+     - 0.89% (codes 32 to 34 chosen over the corners)
    * - Branch systematics (sinks against sources, load voltage, cascodes)
      - 0.5%
      - 0.3%
@@ -34,21 +34,21 @@ The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the 
    * - Sum
      - 5.15%
      - 3.07%
-     - 4.2%
+     - 4.1%
 
-The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 1.19% at typical and 1.89% at slow_1p08V_0C, the worst corner.
+The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 1.42% at typical and 2.67% at slow_1p08V_0C, the worst corner.
 
-The core alone, drawn and extracted (``signoff run signoff/fb_core.toml``), drifts 88 ppm/C at typical, 303 ppm/C at slow and 368 ppm/C at fast, so the 200 ppm/C design target holds at typical only. Its operating point, device by device, is printed by ``make op`` (bench ``op`` on the schematic).
+The core alone, drawn and extracted (``signoff run signoff/fb_core.toml``), drifts 85 ppm/C at typical, 288 ppm/C at slow and 343 ppm/C at fast, so the 200 ppm/C design target holds at typical only. Its operating point, device by device, is printed by ``make op`` (bench ``op`` on the schematic).
 
 Branch mismatch
 ---------------
 
-Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.92%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy will be the systematic error plus 3 sigma, 1.19% + 2.76% at typical on these figures.
+Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.92%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy will be the systematic error plus 3 sigma, 1.42% + 2.76% at typical on these figures.
 
 The mismatch that trim must absorb
 ----------------------------------
 
-Mismatch in the core and the trim input moves all eight outputs together. Over the same 30 samples the mean output has a sigma of 3.71% of its mean (row common_sigma, 3%, not met). The estimate behind it:
+Mismatch in the core and the trim input moves all eight outputs together. Over the same 30 samples the mean output has a sigma of 3.63% of its mean (row common_sigma, 3%, not met). The estimate behind it:
 
 .. list-table::
    :header-rows: 1
@@ -57,11 +57,11 @@ Mismatch in the core and the trim input moves all eight outputs together. Over t
      - Sigma of I_C or of the outputs
    * - MN1/MN2 offset, 0.46 mV over V_X of 63 mV, I_C proportional to V_X^2
      - 1.5% (1.6% at slow, where V_X is 57 mV)
-   * - MR and MN3/MN4, about 1.2% of I_C per mV (``core_step``)
+   * - MR (0.5/86) and MN3/MN4 (0.5/142), about 0.75% of I_C per mV (``core_step``)
      - 0.5%
    * - PMOS mirror pairs MP1:MP2, MP3:MP2 and MP7:MP2 at gm/I near 14
      - 1.0% together
    * - Trim input against base and legs, tree masters
      - about 1%
 
-The trim window holds three of these sigmas at every corner: the chosen code leaves room for a die 57% high and 23% low (rows trim_room_high and trim_room_low, at least 9%). The MN1/MN2 offset also moves each die's drift by about 49 ppm/C per sigma, which is why one of the 30 samples exceeds 400 ppm/C (row tc_mismatch). Building MN1 and MN2 from 5/16 units two in series and two in parallel would quarter that term (see the pending list).
+The trim window holds three of these sigmas at every corner: the chosen code leaves room for a die 57% high and 24% low (rows trim_room_high and trim_room_low, at least 9%). The MN1/MN2 offset also moves each die's drift by about 49 ppm/C per sigma, which is why one of the 30 samples exceeds 400 ppm/C (row tc_mismatch). Building MN1 and MN2 from 5/16 units two in series and two in parallel would quarter that term (see the pending list).

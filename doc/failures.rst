@@ -78,4 +78,7 @@ PSP's saturation voltage does not fall below about 4.2 U_T (124 mV at 70 C). In 
 Slow settling of the resized core
 ---------------------------------
 
-The resized core misses the 100 us settling rows (startup_fast 173 to 212 us, startup_settle 152 to 172 us, enable_restart 155 to 166 us on the extracted cells). The start-up injects until V_GR passes the sense device, which leaves the core near 60% of its current, and V_GR then creeps to its final value with a time constant near 50 us. MR, MN3 and MN4 are 1 um wide and 129 to 172 um long, so vgr carries about 4 pF, and the loop's net conductance there is only the difference between the gm of the MN3/MN4 stack and MR's, well under 0.3 uS. A weaker sense device (MSS 0.15/4 in place of 1/1) was tried and gave 141 to 168 us. Halving the width and length of MR, MN3 and MN4 keeps their W/L and quarters the capacitance. In a trial run with the start-up and real loads, that core settled in 31 to 52 us, drifted 127, 342 and 219 ppm/C at tt, ss and ff (with MN3/MN4 at 0.5/104 to keep the overdrive), and moved 0.79 to 0.95% for a 1 mV threshold step. It is not drawn yet: with gate contacts down both sides of a 0.5 um device, the generator's end pads sit 0.18 um from the gate strips on metal2, under the 0.21 um rule, so the column of long devices needs its own contacts at the ends.
+The resized core first had MR, MN3 and MN4 1 um wide and 129 to 172 um long, and it missed the 100 us settling rows on the extracted cells (startup_fast 173 to 212 us, startup_settle 152 to 172 us, enable_restart 155 to 166 us). The start-up injects until V_GR passes the sense device, which leaves the core near 60% of its current, and V_GR then crept to its final value with a time constant near 50 us: vgr carried about 4 pF, and the loop's net conductance there is only the difference between the gm of the MN3/MN4 stack and MR's, well under 0.3 uS. A weaker sense device (MSS 0.15/4 in place of 1/1) was tried and gave 141 to 168 us.
+
+Halving the width and length of MR, MN3 and MN4 keeps their W/L and quarters the capacitance on vgr. They are now 0.5/86 and 0.5/142, slightly longer than half so that the overdrive rises (V_GR 0.58 V at typical), which also brings the 1 mV threshold step under 1%. At 0.5 um width the generator's metal2 end pads sit 0.18 um from the gate strips that run down both sides, under the 0.21 um rule, so these three devices are drawn with metal1 pads only and each end that needs metal2 gets a via1 landing just beyond the device.
+

@@ -1,6 +1,6 @@
 # fantail-bias
 
-fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: an MR overdrive near 0.3 V and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up with a MIM kick and an enable pin brings the core up from a ramped supply.
+fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: V_GR near 0.58 V and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up with a MIM kick and an enable pin brings the core up from a ramped supply.
 
 Everything is transistors of the kit (sg13_lv_nmos, sg13_lv_pmos and one cap_cmim). The leaf cells are xschem schematics and the top level is hand-written SPICE.
 
@@ -36,26 +36,26 @@ All five cells are drawn. The figures below come from one `signoff run signoff/f
 
 | Row | Limit | Typical | Worst over the three corners |
 |---|---|---|---|
-| Output error at mid code (function_typ) | 5% | 0.25% | 4.55% at fast_1p32V_70C (row function, 35%) |
-| Output error after trim, 1.08 to 1.32 V, 0 to 70 C (accuracy) | 5% | 1.19% | 1.89% at slow_1p08V_0C |
-| Temperature coefficient, box method (tc) | 400 ppm/C | 126 ppm/C | 389 ppm/C at slow_1p08V_0C |
-| Temperature coefficient over 30 mismatch samples (tc_mismatch) | 400 ppm/C each | 95 to 506 ppm/C | 1 sample above, not met |
-| Line sensitivity (line) | 4 %/V | 1.84 %/V | 2.17 %/V at slow_1p08V_0C |
+| Output error at mid code (function_typ) | 5% | 0.45% | 4.82% at slow_1p08V_0C (row function, 35%) |
+| Output error after trim, 1.08 to 1.32 V, 0 to 70 C (accuracy) | 5% | 1.42% | 2.67% at slow_1p08V_0C |
+| Temperature coefficient, box method (tc) | 400 ppm/C | 111 ppm/C | 371 ppm/C at slow_1p08V_0C |
+| Temperature coefficient over 30 mismatch samples (tc_mismatch) | 400 ppm/C each | 105 to 454 ppm/C | 1 sample above, not met |
+| Line sensitivity (line) | 4 %/V | 1.75 %/V | 2.04 %/V at slow_1p08V_0C |
 | Branch mismatch sigma, 30 samples (mismatch) | 1.5% | 0.92% | typical only |
-| Common sigma of the mean output, 30 samples (common_sigma) | 3% | 3.71%, not met | typical only |
+| Common sigma of the mean output, 30 samples (common_sigma) | 3% | 3.63%, not met | typical only |
 | Sink change from 0.35 to 1.0 V (sink_compliance) | 2% | | 0.69% at slow_1p08V_0C |
 | Source change from 0 to 0.73 V (source_compliance) | 2% | | 0.008% at slow_1p08V_0C |
-| Settling after a 10 us ramp (startup_fast) | 100 us | | 173 to 212 us, not met |
+| Settling after a 10 us ramp (startup_fast) | 100 us | | 35 to 90 us, worst at fast_1p32V_70C |
 | Settling after a 1 ms ramp (startup_slow) | 100 us | 0 us (settled within the ramp) | 0 us |
-| Smallest output after either ramp (startup_*_live) | at least 125 nA | | 239 nA at fast_1p32V_70C |
+| Smallest output after either ramp (startup_*_live) | at least 125 nA | | 238 nA at slow_1p08V_0C |
 | Core loop crossings of unity, 5 to 150 nA (core_loop) | exactly 1 | 1 | 1 at every corner |
 | Largest output with en low, code 63 (enable_off) | 1 nA | | 0.17 nA at fast_1p32V_70C |
-| Settling after en rises (enable_restart) | 100 us | | 155 to 166 us, not met |
+| Settling after en rises (enable_restart) | 100 us | | 99.8 to 109 us, not met |
 | Own power (power) | 1.5 uW | 1.09 uW | typical only |
-| Stretch: temperature coefficient at typical (tc_stretch) | 180 ppm/C | 126 ppm/C | |
+| Stretch: temperature coefficient at typical (tc_stretch) | 180 ppm/C | 111 ppm/C | |
 | Stretch: own power (power_stretch) | 0.8 uW | 1.09 uW, not met | |
-| Core drift on the drawn core (core_tc, signoff/fb_core.toml) | 400 ppm/C | 88 ppm/C | 368 ppm/C at fast_1p32V_70C |
-| Core settling on the drawn start-up (startup_settle, signoff/fb_startup.toml) | 100 us | | 152 to 172 us, not met |
+| Core drift on the drawn core (core_tc, signoff/fb_core.toml) | 400 ppm/C | 85 ppm/C | 343 ppm/C at fast_1p32V_70C |
+| Core settling on the drawn start-up (startup_settle, signoff/fb_startup.toml) | 100 us | | 36 to 80 us |
 | Trim half range (trim_span, signoff/fb_trim.toml) | at least 35% | 36.0% | 35.96% at fast_1p32V_70C |
 | Tree compliance (tree_compliance, signoff/fb_tree.toml) | 2% | | 0.69% at slow_1p08V_0C |
 | Model against transistors (model) | 2% | not built | |

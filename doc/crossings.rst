@@ -14,43 +14,43 @@ The locked corners pair slow transistors with low supply and cold, and fast ones
    * - core
      - fast_1p32V_70C at vdd=1.08
      - fast and hot at 1.08 V
-     - ic_na 47.74, vx_mv 72.93, vgr_mv 457.3, tc_ppm 370.9
+     - ic_na 48.46, vx_mv 72.97, vgr_mv 551.8, tc_ppm 345.4
      - met (tc_ppm met)
    * - core
      - slow_1p08V_0C at vdd=1.32
      - slow and cold at 1.32 V
-     - ic_na 48.54, vx_mv 57.83, vgr_mv 506.1, tc_ppm 303.8
+     - ic_na 48.05, vx_mv 57.79, vgr_mv 600.4, tc_ppm 287.7
      - met (tc_ppm met)
    * - core
      - ss_1p08V_0C_bcs
      - ss transistors, bcs passives
-     - ic_na 48.28, vx_mv 57.7, vgr_mv 505.3, tc_ppm 303.5
+     - ic_na 47.81, vx_mv 57.66, vgr_mv 599.4, tc_ppm 287.7
      - met (tc_ppm met)
    * - core
      - ff_1p32V_70C_wcs
      - ff transistors, wcs passives
-     - ic_na 47.94, vx_mv 73.06, vgr_mv 458.1, tc_ppm 367.7
+     - ic_na 48.65, vx_mv 73.1, vgr_mv 552.7, tc_ppm 343
      - met (tc_ppm met)
    * - startup_core
      - fast_1p32V_70C at vdd=1.08
      - fast and hot at 1.08 V
-     - final_na 47.12, settle_us 176.2
-     - missed (settle_us missed, final_na met)
+     - final_na 48.46, settle_us 81.4
+     - met (settle_us met, final_na met)
    * - startup_core
      - slow_1p08V_0C at vdd=1.32
      - slow and cold at 1.32 V
-     - final_na 48.38, settle_us 140.7
-     - missed (settle_us missed, final_na met)
+     - final_na 48.05, settle_us 40.04
+     - met (settle_us met, final_na met)
    * - startup_core
      - ss_1p08V_0C_bcs
      - ss transistors, bcs passives (small kick)
-     - final_na 48.04, settle_us 153.6
-     - missed (settle_us missed, final_na met)
+     - final_na 47.81, settle_us 38.04
+     - met (settle_us met, final_na met)
    * - startup_core
      - ff_1p32V_70C_wcs
      - ff transistors, wcs passives
-     - final_na 47.44, settle_us 172.5
-     - missed (settle_us missed, final_na met)
+     - final_na 48.65, settle_us 75.67
+     - met (settle_us met, final_na met)
    * - trim_span
      - fast_1p32V_70C at vdd=1.08
      - fast and hot at 1.08 V, each leg's drain
@@ -74,10 +74,10 @@ The locked corners pair slow transistors with low supply and cold, and fast ones
    * - enable
      - fast_1p32V_70C at vdd=1.08
      - en low, then high, fast and hot at 1.08 V
-     - off_max_na 0.1435, off_supply_na 231.1, final_na 320.6, on_settle_us 142.3
+     - off_max_na 0.1435, off_supply_na 232, final_na 325.5, on_settle_us 105
      - missed (off_max_na met, on_settle_us missed, final_na met)
    * - enable
      - slow_1p08V_0C
      - en low, then high, slow and cold at 1.08 V
-     - off_max_na 0.003821, off_supply_na 2.591, final_na 324.2, on_settle_us 155.3
-     - missed (off_max_na met, on_settle_us missed, final_na met)
+     - off_max_na 0.003821, off_supply_na 2.592, final_na 321.1, on_settle_us 99.79
+     - met (off_max_na met, on_settle_us met, final_na met)

@@ -191,7 +191,7 @@ The resized core went to a reviewer with only the specification and its plan (eq
    * - CR-7
      - medium
      - Start-up and enable leakage at ff and 70 C were not sized.
-     - Held in part: the injector and the disable PMOS leak about 130 pA into vgp at ff and 70 C, 0.25% of I_C, above the plan's 0.1%. Its growth with temperature is inside the core's measured drift.
+     - Held in part: in a trial operating-point run at ff and 70 C (not a bench of the project), the injector and the disable PMOS leaked about 130 pA into vgp, 0.25% of I_C, above the plan's 0.1%. Its growth with temperature is inside the core's measured drift.
      - ``core`` at fast_1p32V_70C includes it.
    * - CR-8
      - low

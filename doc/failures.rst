@@ -82,3 +82,8 @@ The resized core first had MR, MN3 and MN4 1 um wide and 129 to 172 um long, and
 
 Halving the width and length of MR, MN3 and MN4 keeps their W/L and quarters the capacitance on vgr. They are now 0.5/86 and 0.5/142, slightly longer than half so that the overdrive rises (V_GR 0.58 V at typical), which also brings the 1 mV threshold step under 1%. At 0.5 um width the generator's metal2 end pads sit 0.18 um from the gate strips that run down both sides, under the 0.21 um rule, so these three devices are drawn with metal1 pads only and each end that needs metal2 gets a via1 landing just beyond the device.
 
+
+Centring the outputs at mid code
+--------------------------------
+
+With itrim a full copy of a 54 nA core, the 35-unit trim input put the outputs at 272 nA at code 32, and the ``function`` bench read 8.75% at typical against the 5% of function_typ. The itrim copy was first narrowed to 1.84/20, drawn as two 0.92 um halves, but at that width the generator's metal2 end pads fail the metal2 spacing rule next to the gate strips, as they do on the 0.5 um core devices. MP7 is now 2/21.74, two full-width halves made longer, which gives 50 nA at typical and 0.45% at mid code in the extracted run of the README.

@@ -81,7 +81,7 @@ proc bench_startup {folder ramp_end} {
     }
 }
 
-# The core alone: its itrim copy from a 10 us ramp, live above half of 54 nA
+# The core alone: its itrim copy (50 nA) from a 10 us ramp, live above 27 nA
 proc bench_startup_core {folder} {
     set table [fb::read_table [file join $folder startup_core.dat]]
     set times [fb::column $table time]

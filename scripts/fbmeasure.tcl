@@ -303,3 +303,108 @@ proc fb::inline_deck {path root} {
     }
     return $out
 }
+
+# Least-squares line through the points; returns {slope intercept}
+proc fb::linear_fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "linear fit needs two points or more, with as many x as y"
+    }
+    set x_mean [fb::mean $xs]
+    set y_mean [fb::mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$sxx == 0} {
+        error "linear fit: x has no span"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$y_mean - $slope * $x_mean}]]
+}
+
+# The core equation in temperature: I = i0 (T/T0)^-m (1 + a (T - T0)), T in
+# kelvin, a the relative rise of MR's overdrive per kelvin (kappa / vov0)
+proc fb::core_value {i0 m a temp0 temp} {
+    set ratio [expr {($temp + 273.15) / ($temp0 + 273.15)}]
+    return [expr {$i0 * $ratio ** (-$m) * (1.0 + $a * ($temp - $temp0))}]
+}
+
+# Fit of the core equation to currents over temperature; returns {i0 m a}.
+# For a given a the logarithm is linear in ln(T/T0), so a is searched (scan,
+# then golden section) and i0 and m come from a line.
+proc fb::core_fit {temps currents temp0} {
+    if {[llength $temps] < 3 || [llength $temps] != [llength $currents]} {
+        error "core fit needs three points or more, with as many temperatures as currents"
+    }
+    foreach current $currents {
+        if {$current <= 0} {
+            error "core fit: current $current is not positive"
+        }
+    }
+    lassign [fb::min_max $temps] t_low t_high
+    if {$t_high <= $t_low} {
+        error "core fit: temperatures have no span"
+    }
+    set xs [lmap t $temps {expr {log(($t + 273.15) / ($temp0 + 273.15))}}]
+
+    # a keeps 1 + a (T - T0) above 5% over the points
+    set a_low [expr {$t_high > $temp0 ? -0.95 / ($t_high - $temp0) : -1.0}]
+    set a_high [expr {$t_low < $temp0 ? 0.95 / ($temp0 - $t_low) : 1.0}]
+    set residual {{a} {
+        upvar xs xs temps temps currents currents temp0 temp0
+        set ys [lmap t $temps i $currents {expr {log($i) - log(1.0 + $a * ($t - $temp0))}}]
+        lassign [fb::linear_fit $xs $ys] slope intercept
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + ($y - $intercept - $slope * $x) ** 2}]
+        }
+        return [list $sum $slope $intercept]
+    }}
+
+    set steps 400
+    set best_a $a_low
+    set best_sum Inf
+    for {set step 0} {$step <= $steps} {incr step} {
+        set a [expr {$a_low + ($a_high - $a_low) * $step / $steps}]
+        set sum [lindex [apply $residual $a] 0]
+        if {$sum < $best_sum} {
+            set best_sum $sum
+            set best_a $a
+        }
+    }
+    set width [expr {($a_high - $a_low) / $steps}]
+    set left [expr {max($a_low, $best_a - $width)}]
+    set right [expr {min($a_high, $best_a + $width)}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set round 0} {$round < 60} {incr round} {
+        set inner_left [expr {$right - $golden * ($right - $left)}]
+        set inner_right [expr {$left + $golden * ($right - $left)}]
+        if {[lindex [apply $residual $inner_left] 0] < [lindex [apply $residual $inner_right] 0]} {
+            set right $inner_right
+        } else {
+            set left $inner_left
+        }
+    }
+    set a [expr {($left + $right) / 2.0}]
+    lassign [apply $residual $a] sum slope intercept
+    return [list [expr {exp($intercept)}] [expr {-$slope}] $a]
+}
+
+# Largest error of model values against transistor values, in percent of the latter
+proc fb::largest_error_pct {model transistors} {
+    if {[llength $model] == 0 || [llength $model] != [llength $transistors]} {
+        error "error needs equal, non-empty lists"
+    }
+    set worst 0.0
+    foreach value $model reference $transistors {
+        if {$reference == 0} {
+            error "error against a zero current"
+        }
+        set error [expr {abs(double($value) - $reference) / abs(double($reference)) * 100.0}]
+        if {$error > $worst} {set worst $error}
+    }
+    return $worst
+}

@@ -288,5 +288,54 @@ test bench-loop {the forced sweep must span 5 to 150 nA} -body {
     exec tclsh $measure loop $folder
 } -returnCodes error -match glob -result {*does not span 5 to 150 nA*}
 
+# Model fitting
+test linear-fit {slope and intercept of a known line, either sign} -body {
+    list [fb::linear_fit {1 2 3 4} {5 7 9 11}] [fb::linear_fit {1 2 3 4} {11 9 7 5}]
+} -result {{2.0 3.0} {-2.0 13.0}}
+
+test linear-fit-short {one point is no line} -body {
+    fb::linear_fit {1} {2}
+} -returnCodes error -match glob -result {linear fit needs two points*}
+
+test linear-fit-flat {x with no span fails} -body {
+    fb::linear_fit {1 1 1} {2 3 4}
+} -returnCodes error -result {linear fit: x has no span}
+
+test core-value {the core equation at a known point} -body {
+    list [near [fb::core_value 50e-9 1.5 0.005 27 27] 50e-9] \
+        [near [fb::core_value 50e-9 1.5 0.005 27 70] [expr {50e-9 * (343.15 / 300.15) ** -1.5 * (1 + 0.005 * 43)}]]
+} -result {1 1}
+
+test core-fit {m and a come back from the equation's own currents, either sign of the drift} -body {
+    set temps {0 5 10 15 20 25 30 35 40 45 50 55 60 65 70}
+    set results {}
+    foreach {m a} {1.7 0.006 2.4 0.002} {
+        lassign [fb::core_fit $temps [lmap t $temps {fb::core_value 50e-9 $m $a 27 $t}] 27] i0 m_fit a_fit
+        lappend results [near $i0 50e-9 1e-6] [near $m_fit $m 1e-4] [near $a_fit $a 1e-4]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test core-fit-short {two points are too few} -body {
+    fb::core_fit {0 70} {50e-9 51e-9} 27
+} -returnCodes error -match glob -result {core fit needs three points*}
+
+test core-fit-negative {a current that is not positive fails} -body {
+    fb::core_fit {0 35 70} {50e-9 -1e-9 51e-9} 27
+} -returnCodes error -match glob -result {core fit: current*not positive}
+
+test largest-error {the worst error, in either order} -body {
+    list [fb::largest_error_pct {101 196 300} {100 200 300}] [fb::largest_error_pct {300 196 101} {300 200 100}] \
+        [fb::largest_error_pct {200} {100}]
+} -result {2.0 2.0 100.0}
+
+test largest-error-zero {an error against zero current fails} -body {
+    fb::largest_error_pct {1e-9} {0}
+} -returnCodes error -result {error against a zero current}
+
+test largest-error-lengths {lists of unequal length fail} -body {
+    fb::largest_error_pct {1 2} {1}
+} -returnCodes error -result {error needs equal, non-empty lists}
+
 file delete -force $scratch
 cleanupTests

@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= typ_1p20V_27C
+RUN ?= build/signoff/fantail_bias
 
-.PHONY: all netlist layout layout-png function test check bench crossings op clean
+.PHONY: all netlist layout layout-png function test check bench crossings op tables plots model-params clean
 
 all: function
 
@@ -52,6 +53,14 @@ op: netlist
 	signoff sim signoff/fantail_bias.toml op --corner $(CORNER) --schematic
 	signoff sim signoff/fantail_bias.toml core_step --corner $(CORNER) --schematic
 
+# The datasheet's and README's generated tables, from the runs left by make check
+tables:
+	tclsh scripts/tables.tcl build/signoff doc/datasheet.rst README.md
+
+# The model's parameter files for integrators, from the run left by make check
+model-params:
+	tclsh scripts/model_params.tcl $(RUN) model/params
+
 test:
 	tclsh tests/all.tcl
 
@@ -60,6 +69,14 @@ check: test netlist layout
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet curves from one signoff run into doc/, with matplotlib in its own venv because CI never draws plots
+PLOTS_VENV := build/plots-venv
+
+plots:
+	@test -x $(PLOTS_VENV)/bin/python || python3 -m venv $(PLOTS_VENV)
+	@$(PLOTS_VENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(PLOTS_VENV)/bin/pip install --quiet matplotlib
+	$(PLOTS_VENV)/bin/python scripts/plots.py $(RUN) doc
 
 clean:
 	rm -rf build

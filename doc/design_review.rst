@@ -127,7 +127,7 @@ The first circuit, as it landed, was measured against the specification at the t
      - medium
      - Line sensitivity was 3.10 %/V at typical and 5.44 %/V at fast_1p32V_70C.
      - The longer MN1/MN2 and MNC1's larger offset hold MN2's drain further from its knee. The PMOS mirror is unchanged.
-     - ``line`` at every corner (row line, 1.75 %/V at typical, 2.04 %/V at slow).
+     - ``line`` at every corner (row line, 1.97 %/V at typical, 2.04 %/V at slow).
    * - RV-4
      - medium
      - vcp too high for the tree's PMOS master cascode at ff, and too little headroom for the trim input at ss.

@@ -22,7 +22,7 @@ The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the 
    * - Line error (line figure times 0.24 V)
      - 0.96% (4 %/V)
      - 0.48% (2 %/V)
-     - 0.49% (2.04 %/V at slow, 1.75 %/V at typical)
+     - 0.49% (2.04 %/V at slow, 1.97 %/V at typical)
    * - Trim quantization (half the largest step, 1/(2 x 56))
      - 0.89%
      - 0.89%

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""Datasheet curves from one signoff run: plots.py RUN_FOLDER OUTDIR"""
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+OUTPUTS = ["isnk_lna", "isnk_mix", "isnk_vco", "isnk_bb", "isrc_lna", "isrc_mix", "isrc_vco", "isrc_bb"]
+CURRENTS = [f"i(vm_{name})" for name in OUTPUTS]
+
+# folder, process, supply as the trim bench names its box files, temperature, colour
+CORNERS = [
+    ("typ_1p20V_27C", "tt", "1.2", 27, "black"),
+    ("slow_1p08V_0C", "ss", "1.08", 0, "tab:blue"),
+    ("fast_1p32V_70C", "ff", "1.32", 70, "tab:red"),
+]
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class DataError(Exception):
+    pass
+
+
+def read_table(path, sweep, columns):
+    if not os.path.isfile(path):
+        raise DataError(f"no file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise DataError(f"{path}: no data rows")
+    header = lines[0]
+    if header[0] != sweep:
+        raise DataError(f"{path}: first column is {header[0]}, expected {sweep}")
+    if len(set(header)) != len(header):
+        raise DataError(f"{path}: repeated column names in {' '.join(header)}")
+    missing = [name for name in [sweep] + columns if name not in header]
+    if missing:
+        raise DataError(f"{path}: no column {' '.join(missing)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DataError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if not values or not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path} line {number}: not a number in {' '.join(fields)}")
+        rows.append(values)
+    return {name: [row[header.index(name)] for row in rows] for name in [sweep] + columns}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise DataError(f"cannot read {text} as a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+# A later .param overrides an earlier one in ngspice, and the last value wins here too
+def deck_params(path):
+    if not os.path.isfile(path):
+        raise DataError(f"no file {path}")
+    params = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.lower().startswith(".param"):
+                params.update(re.findall(r"(\w+)=(\S+)", line))
+    return params
+
+
+def deck_param(path, name):
+    params = deck_params(path)
+    if name not in params:
+        raise DataError(f"{path}: no .param {name}")
+    return params[name]
+
+
+# Magnitudes in nA, whatever the sign convention of sinks and sources
+def spread(table):
+    rows = list(zip(*[[abs(value) * 1e9 for value in table[name]] for name in CURRENTS]))
+    return [sum(row) / len(row) for row in rows], [min(row) for row in rows], [max(row) for row in rows]
+
+
+def trim_code(folder):
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise DataError(f"no file {path}")
+    with open(path) as handle:
+        match = re.search(r"^code = (\d+)$", handle.read(), re.M)
+    if not match:
+        raise DataError(f"{path}: no line 'code = N'")
+    code = int(match.group(1))
+
+    box_code = deck_param(os.path.join(folder, "box.spice"), "code")
+    if box_code != str(code):
+        raise DataError(f"{folder}: command.log gives code {code}, box.spice ran code {box_code}")
+    return code
+
+
+# startup.dat holds no supply. We draw the source ramp as programmed in the deck instead.
+def supply_ramp(deck):
+    params = deck_params(deck)
+    with open(deck) as handle:
+        if not re.search(r"^vsupply supply 0 dc \{vdd\} pwl\(0 0 \{ramp\} \{vdd\}\)$", handle.read(), re.M):
+            raise DataError(f"{deck}: vsupply is not the ramp pwl(0 0 {{ramp}} {{vdd}})")
+    for name in ("vdd", "ramp"):
+        if name not in params:
+            raise DataError(f"{deck}: no .param {name}")
+    return spice_number(params["vdd"]), spice_number(params["ramp"]) * 1e6
+
+
+def new_figure(title, xlabel, ylabel):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    return figure, axes
+
+
+def save(figure, run_line, path):
+    figure.text(0.01, 0.01, run_line, fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_temperature(run, run_line, path):
+    figure, axes = new_figure("Output current against temperature after trim, extracted", "Temperature (C)", "Output current (nA)")
+    for corner, process, supply, _, colour in CORNERS:
+        folder = os.path.join(run, "spec", "trim", corner)
+        code = trim_code(folder)
+        table = read_table(os.path.join(folder, f"box_{supply}.dat"), "temp-sweep", CURRENTS)
+        mean, low, high = spread(table)
+        temperature = table["temp-sweep"]
+        axes.plot(temperature, mean, color=colour, marker="o", markersize=3, label=f"{process}, {supply} V, code {code}")
+        axes.fill_between(temperature, low, high, color=colour, alpha=0.15, linewidth=0)
+    axes.set_xlim(0, 70)
+    axes.legend(title="mean of eight, band least to greatest", title_fontsize=7, fontsize=8)
+    save(figure, run_line, path)
+
+
+def plot_supply(run, run_line, path):
+    figure, axes = new_figure("Output current against supply before trim, extracted", "Supply (V)", "Output current (nA)")
+    for corner, process, _, temperature, colour in CORNERS:
+        folder = os.path.join(run, "spec", "line", corner)
+        code = deck_param(os.path.join(folder, "run.sp"), "code")
+        table = read_table(os.path.join(folder, "line.dat"), "v-sweep", ["v(vdd)"] + CURRENTS)
+        mean, low, high = spread(table)
+        axes.plot(table["v(vdd)"], mean, color=colour, label=f"{process}, {temperature} C, code {code}")
+        axes.fill_between(table["v(vdd)"], low, high, color=colour, alpha=0.15, linewidth=0)
+    axes.set_xlim(1.08, 1.32)
+    axes.legend(title="mean of eight, band least to greatest", title_fontsize=7, fontsize=8)
+    save(figure, run_line, path)
+
+
+def plot_code(run, run_line, path):
+    figure, axes = new_figure("Mean output current against trim code, 27 C, 1.2 V", "Trim code", "Output current (nA)")
+    for corner, process, _, _, colour in CORNERS:
+        data = os.path.join(run, "spec", "model", corner, "codes.dat")
+        table = read_table(data, "v-sweep", CURRENTS)
+        codes = table["v-sweep"]
+        if len(codes) < 2 or codes != sorted(set(codes)) or codes[0] < 0 or codes[-1] > 63:
+            raise DataError(f"{data}: v-sweep is not a rising list of codes from 0 to 63")
+        mean, _, _ = spread(table)
+        axes.plot(codes, mean, color=colour, marker="o", markersize=3, label=process)
+    axes.set_xlim(0, 63)
+    axes.legend(title="codes the model bench simulated", title_fontsize=7, fontsize=8)
+    save(figure, run_line, path)
+
+
+def plot_model(run, run_line, path):
+    figure, axes = new_figure("Model against transistors over temperature", "Temperature (C)", "Output current (nA)")
+    for corner, process, supply, _, colour in CORNERS:
+        folder = os.path.join(run, "spec", "model", corner)
+        transistors = read_table(os.path.join(folder, "temperature.dat"), "temp-sweep", CURRENTS)
+        model = read_table(os.path.join(folder, "model.dat"), "temp", OUTPUTS)
+        axes.plot(transistors["temp-sweep"], [abs(value) * 1e9 for value in transistors[CURRENTS[0]]],
+                  color=colour, linestyle="none", marker="o", markersize=3, label=f"{process}, {supply} V, extracted")
+        axes.plot(model["temp"], [value * 1e9 for value in model[OUTPUTS[0]]], color=colour, linewidth=1,
+                  label=f"{process}, model")
+    axes.set_xlim(0, 70)
+    axes.legend(title="isnk_lna at the bench's trim code", title_fontsize=7, fontsize=7, ncol=2)
+    save(figure, run_line, path)
+
+
+def plot_startup(run, run_line, path):
+    figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100)
+    for axes, bench in zip(panels, ["startup_fast", "startup_slow"]):
+        supply_axes = axes.twinx()
+        for corner, process, _, temperature, colour in CORNERS:
+            folder = os.path.join(run, "spec", bench, corner)
+            table = read_table(os.path.join(folder, "startup.dat"), "time", CURRENTS)
+            mean, _, _ = spread(table)
+            time = [value * 1e6 for value in table["time"]]
+            axes.plot(time, mean, color=colour, linewidth=1, label=f"{process}, {temperature} C")
+
+            vdd, ramp = supply_ramp(os.path.join(folder, "run.sp"))
+            supply_axes.plot([0, ramp, time[-1]], [0, vdd, vdd], color=colour, linewidth=0.8, linestyle="--")
+
+        label = f"{ramp:g} us" if ramp < 1000 else f"{ramp / 1000:g} ms"
+        axes.set_title(f"{label} supply ramp", fontsize=10)
+        axes.set_xlabel("Time (us)")
+        axes.set_xlim(0, time[-1])
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+        supply_axes.set_ylim(0, 1.6)
+        supply_axes.tick_params(labelsize=8)
+        axes.tick_params(labelsize=8)
+        if bench == "startup_fast":
+            axes.set_ylabel("Mean output current (nA), solid")
+        else:
+            supply_axes.set_ylabel("Supply source (V), dashed")
+    panels[0].legend(fontsize=7, loc="lower right")
+    save(figure, run_line, path)
+
+
+def describe_run(run):
+    path = os.path.join(run, "report.json")
+    if not os.path.isfile(path):
+        raise DataError(f"no file {path}")
+    with open(path) as handle:
+        report = json.load(handle)
+    for key in ("name", "version"):
+        if key not in report:
+            raise DataError(f"{path}: no key {key}")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return f"signoff run signoff/{report['name']}.toml, {stamp:%Y-%m-%d %H:%M} UTC, signoff {report['version']}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet curves from one signoff run")
+    parser.add_argument("run", help="signoff run folder, such as build/signoff/fantail_bias")
+    parser.add_argument("outdir", help="folder for the PNG files")
+    args = parser.parse_args()
+    if not os.path.isdir(args.outdir):
+        sys.exit(f"no folder {args.outdir}")
+
+    try:
+        line = describe_run(args.run)
+    except DataError as error:
+        sys.exit(f"plots.py: {error}")
+    print(line)
+
+    # Draw every plot the data allows, then fail if any could not be drawn
+    failed = 0
+    plots = [
+        ("plot_temperature.png", plot_temperature),
+        ("plot_supply.png", plot_supply),
+        ("plot_code.png", plot_code),
+        ("plot_model.png", plot_model),
+        ("plot_startup.png", plot_startup),
+    ]
+    for name, draw in plots:
+        path = os.path.join(args.outdir, name)
+        try:
+            draw(args.run, line, path)
+        except DataError as error:
+            plt.close("all")
+            print(f"plots.py: {name} not written: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"wrote {path}")
+    if failed:
+        sys.exit(f"plots.py: {failed} of {len(plots)} plots not written")
+    write_captions(args.outdir, line)
+
+
+CAPTIONS = [
+    ("plot_temperature.png", "Output current against temperature after trim, extracted layout, at each corner's own supply "
+     "and the code the trim bench chose (bench trim)."),
+    ("plot_supply.png", "Output current against supply at code 32, before trim, extracted layout (bench line)."),
+    ("plot_code.png", "Mean output current against trim code at 27 C and 1.2 V, extracted layout (bench model)."),
+    ("plot_startup.png", "Mean output current after a 10 us and a 1 ms supply ramp, extracted layout "
+     "(benches startup_fast and startup_slow). The dashed lines are the supply source's programmed ramp."),
+    ("plot_model.png", "The model against the extracted layout over temperature, isnk_lna at each corner's supply and code "
+     "(bench model)."),
+]
+
+
+# Figure blocks for the datasheet, each caption naming the run
+def write_captions(outdir, run_line):
+    path = os.path.join(outdir, "plots.rst")
+    with open(path, "w") as handle:
+        handle.write(f".. Generated by scripts/plots.py (make plots) from {run_line}.\n\n")
+        for name, caption in CAPTIONS:
+            handle.write(f".. figure:: {name}\n\n   {caption} From {run_line}.\n\n")
+        handle.write(".. figure:: layout_fb_core.png\n\n   Layout of fb_core as drawn by layout/fb_core.tcl, "
+                     "pictured by make layout-png.\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,3 @@
+# Block
+
+No generated table in here.

@@ -1,0 +1,7 @@
+# Block
+
+<!-- generated: results -->
+<!-- end generated: results -->
+
+<!-- generated: noise -->
+<!-- end generated: noise -->

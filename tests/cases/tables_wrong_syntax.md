@@ -1,0 +1,4 @@
+# Block
+
+<!-- generated: electrical -->
+<!-- end generated: electrical -->

@@ -87,3 +87,26 @@ Centring the outputs at mid code
 --------------------------------
 
 With itrim a full copy of a 54 nA core, the 35-unit trim input put the outputs at 272 nA at code 32, and the ``function`` bench read 8.75% at typical against the 5% of function_typ. The itrim copy was first narrowed to 1.84/20, drawn as two 0.92 um halves, but at that width the generator's metal2 end pads fail the metal2 spacing rule next to the gate strips, as they do on the 0.5 um core devices. MP7 is now 2/21.74, two full-width halves made longer, which gives 50 nA at typical and 0.45% at mid code in the extracted run of the README.
+
+Restart after en rises
+----------------------
+
+With en held low the disable PMOS keeps vgp at vdd and the start-up's node S sits high. When en rises the injector, two minimum-size devices in series with the enable switch MSE (1/0.5), pulls vgp about 70 mV below its final value before V_GR passes the sense device MSS. The mirror then drives V_GR to 0.84 V at ff and 70 C (0.55 V final), and the outputs overshoot to about 670 nA and decay with a time constant near 20 us, which puts the restart at 99.8 to 109 us. The supply-ramp start settles sooner because the injector works while the supply is still rising.
+
+Two further attempts were tried on the extracted netlist of the present cells, with one device's size edited in the netlist and nothing redrawn (benches ``enable`` and ``startup_fast``, on the cells of ``signoff run signoff/fantail_bias.toml`` of 2026-12-22 22:07 UTC):
+
+- A weaker enable switch limits the injector's current. MSE at 0.15/8 gave 84, 86 and 79 us (ff, tt, ss) and 0.15/16 gave 66, 39 and 50 us, but the supply-ramp start slowed to 118 us (0.15/8) and 126 us (0.15/16) at ff, over its own 100 us row. Even 0.15/4 gave 110 us there. At 0.15/20 the typical run stopped on a time step too small just after en rose.
+- A stronger sense device stops the injector at a lower V_GR. MSS at 3/1 gave 105 and 104 us (ff, tt) and 8/1 gave 91 and 104 us, and 8/1 slowed the supply-ramp start to 125 us at ff.
+
+Neither is kept. The injector's strength is shared by both kinds of start, and the restart would need a start-up that stops injecting as vgp nears its final value, which is a change of mechanism.
+
+Mismatch of the core pair
+-------------------------
+
+The offset of MN1/MN2 across V_X (about 63 mV) sets most of the spread of the drift over mismatch samples (row tc_mismatch) and of the common error (row common_sigma). Two remedies were tried in the schematic of the core (``signoff sim`` of benches ``temperature`` and ``mismatch`` with 30 samples at typ_1p20V_27C, and ``startup_fast`` and ``enable`` at fast_1p32V_70C). The present core gives 89 to 439 ppm/C over the samples, a common sigma of 4.33%, 86.6 us for startup_fast and 107 us for enable_restart in these schematic runs.
+
+- MN1 at 10/32 and MN2 at 80/32 (four times the area, the same W/L) moved the inversion level and the nominal drift went to 542 ppm/C at typical, with 302 to 926 ppm/C over the samples.
+- MN1 and MN2 built of their 5/16 units, two in series and two in parallel, keep each unit's operating point. The drift stays at 137, 313 and 221 ppm/C (tt, ss, ff), the samples give 72 to 366 ppm/C, so tc_mismatch is met, and the common sigma falls to 3.15%. But the four-fold gate capacitance on vgn slows startup_fast to 109 us and enable_restart to 116 us at ff.
+
+The series-parallel pair is therefore not drawn. It would need a faster start-up first, and the common sigma would still miss 3%, because MR, MN3 and MN4 add their own threshold spread.
+

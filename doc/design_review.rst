@@ -19,7 +19,7 @@ Plan review
      - high
      - MN4 in series with MN3 needs a gate above V_GR + V_T, which only vdd or en reach, so V_GR follows the supply (160 to 190 %/V).
      - MN3 (diode) over MN4 (triode) with both gates on V_GR, a self-cascode that no supply node reaches. The MN4 fault becomes a drain-source short.
-     - ``line`` at every corner prints ``vgr_at_1p08`` and ``vgr_at_1p32`` (0.4021 and 0.4027 V at typical). The MN4 fault patch is not built yet and stands in the pending list.
+     - ``line`` at every corner prints ``vgr_at_1p08`` and ``vgr_at_1p32`` (0.5838 and 0.5843 V at typical in the run of 2026-12-22 22:07 UTC). The planted fault ``tests/faults/core_mn4_shorted.patch`` lands vm on MN4's source end in the core's layout, so MN3 alone makes V_GR. The core then runs near 8 nA, no code brings the outputs above half of 250 nA, and the model bench prints no model figures, so model_tc fails at every corner (the [[fault]] of signoff/fantail_bias.toml passes in that run).
    * - DR-2
      - high
      - The first-cut core's loop gain rose with current, so the 50 nA point was unstable and a half-started state near 27 nA was a DC solution.

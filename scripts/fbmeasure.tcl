@@ -408,3 +408,19 @@ proc fb::largest_error_pct {model transistors} {
     }
     return $worst
 }
+
+# Writes a deck into folder and runs it in ngspice; fails on a crash or on any
+# error line in its output
+proc fb::run_deck {folder name text} {
+    set path [file join $folder $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        error "ngspice failed on $name: [string range $log end-400 end]"
+    }
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        error "ngspice reported on $name: $line"
+    }
+    return $log
+}

@@ -19,16 +19,7 @@ proc deck {code control} {
 
 proc run_deck {name text} {
     global folder
-    set path [file join $folder $name.spice]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        error "ngspice failed on $name: [string range $log end-400 end]"
-    }
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        error "ngspice reported on $name: $line"
-    }
+    fb::run_deck $folder $name $text
 }
 
 # Mean of the eight outputs at 27 C and 1.2 V

@@ -288,6 +288,17 @@ test bench-loop {the forced sweep must span 5 to 150 nA} -body {
     exec tclsh $measure loop $folder
 } -returnCodes error -match glob -result {*does not span 5 to 150 nA*}
 
+# Decks run in ngspice
+test run-deck {a good deck runs and prints its figure} -body {
+    set log [fb::run_deck $scratch good "* good\nv1 a 0 1\nr1 a 0 2\n.control\nop\necho \"current = \$&i(v1)\"\n.endc\n.end"]
+    regexp -line {^current = (\S+)} $log -> value
+    expr {abs($value + 0.5) < 1e-9}
+} -result 1
+
+test run-deck-error {a deck with an unknown device fails} -body {
+    fb::run_deck $scratch bad "* bad\nv1 a 0 1\nq1 a 0 nomodel\n.control\nop\n.endc\n.end"
+} -returnCodes error -match glob -result {ngspice*}
+
 # Model fitting
 test linear-fit {slope and intercept of a known line, either sign} -body {
     list [fb::linear_fit {1 2 3 4} {5 7 9 11}] [fb::linear_fit {1 2 3 4} {11 9 7 5}]

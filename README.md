@@ -103,7 +103,7 @@ The equations, the fit and the parameter file's format are described in the data
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Tcl 8.6 with tcltest and tcllib, GNU make, and `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in the pending list the verdict is SIGNOFF OPEN at best.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Tcl 8.6 with tcltest and tcllib, GNU make, and `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in the pending list the verdict is SIGNOFF OPEN at best. `make plots` also needs Python 3 with venv, and installs matplotlib from the Python package index into `build/plots-venv`; CI draws no plots.
 
 ## Use
 
@@ -134,7 +134,7 @@ On a fresh machine, from the top of a clone:
 | `tb/` | benches as plain ngspice decks, and the next-stage load |
 | `scripts/` | Tcl measurement, trim search, the model bench, the table generator and printer, and the plot script |
 | `model/` | the real-number model, its testbench, its temperature sweep for the model bench, and the parameter files |
-| `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults (schematic and layout) in `tests/faults/` |
+| `tests/` | tcltest cases (measurement, tables, and the model's testbench run in Icarus), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a start-up schematic slip, MN4 shorted in the core's layout, a trim unit on the wrong drain) |
 | `layout/` | one Magic script for each cell, placing the kit's devices by hand |
 | `signoff/` | the configurations (the whole block and each drawn cell), the locked limits copies, the pending list, and the crossings configuration in `signoff/crossings/` |
 | `doc/` | datasheet and its plots, error budget, design review table, failure notes, layout pictures |

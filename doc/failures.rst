@@ -103,10 +103,15 @@ Neither is kept. The injector's strength is shared by both kinds of start, and t
 Mismatch of the core pair
 -------------------------
 
-The offset of MN1/MN2 across V_X (about 63 mV) sets most of the spread of the drift over mismatch samples (row tc_mismatch) and of the common error (row common_sigma). Two remedies were tried in the schematic of the core (``signoff sim`` of benches ``temperature`` and ``mismatch`` with 30 samples at typ_1p20V_27C, and ``startup_fast`` and ``enable`` at fast_1p32V_70C). The present core gives 89 to 439 ppm/C over the samples, a common sigma of 4.33%, 86.6 us for startup_fast and 107 us for enable_restart in these schematic runs.
+The offset of MN1/MN2 across V_X (about 63 mV) sets most of the spread of the drift over mismatch samples (row tc_mismatch) and of the common error (row common_sigma). A first trial on the earlier core, with MR, MN3 and MN4 1 um wide, built MN1/MN2 of 5/16 units two in series and two in parallel and gave 78, 195 and 267 ppm/C nominal drift (tt, ss, ff), but it was not run over mismatch samples. On the present core two remedies were tried in the schematic of the core (``signoff sim`` of benches ``temperature`` and ``mismatch`` with 30 samples at typ_1p20V_27C, and ``startup_fast`` and ``enable`` at fast_1p32V_70C). The present core gives 89 to 439 ppm/C over the samples, a common sigma of 4.33%, 86.6 us for startup_fast and 107 us for enable_restart in these schematic runs.
 
 - MN1 at 10/32 and MN2 at 80/32 (four times the area, the same W/L) moved the inversion level and the nominal drift went to 542 ppm/C at typical, with 302 to 926 ppm/C over the samples.
 - MN1 and MN2 built of their 5/16 units, two in series and two in parallel, keep each unit's operating point. The drift stays at 137, 313 and 221 ppm/C (tt, ss, ff), the samples give 72 to 366 ppm/C, so tc_mismatch is met, and the common sigma falls to 3.15%. But the four-fold gate capacitance on vgn slows startup_fast to 109 us and enable_restart to 116 us at ff.
 
 The series-parallel pair is therefore not drawn. It would need a faster start-up first, and the common sigma would still miss 3%, because MR, MN3 and MN4 add their own threshold spread.
 
+
+Run time of the model bench
+---------------------------
+
+The model bench first stepped the trim code with ``alter`` and an ``op`` at each code, as the trim search does with a fresh deck each time. On the extracted block one operating point takes about 3.4 s (near 1000 Newton iterations on 1914 equations), and even a dc sweep of the code source needs about 1.7 s a step, because each code switches legs on and off. All 64 codes took 3 min 38 s at one corner, too long for a fault run at three corners. The bench now sweeps codes 0, 21, 42 and 63, predicts the code from a line through them, and settles it among the three codes around the prediction. With the temperature, supply and core sweeps it takes about 45 s a corner.

@@ -44,7 +44,7 @@ proc row_means {table columns} {
     return $means
 }
 
-set block [fb::inline_deck tb/model_pins.spice $root]
+set block [fb::inline_deck tb/block_pins.spice $root][fb::inline_deck tb/loads.spice $root]
 
 # Trim code at 27 C and 1.2 V, as the trim search chooses it: a coarse code
 # sweep predicts the code, and the codes around it decide

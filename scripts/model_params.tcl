@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Copies the model's parameter files of one signoff run into model/params: model_params.tcl RUN OUTDIR
 
+package require json
+
 if {[llength $argv] != 2} {
     puts stderr "usage: model_params.tcl RUN_FOLDER OUTDIR"
     exit 2
@@ -14,12 +16,14 @@ if {![file exists $report]} {
     exit 1
 }
 set channel [open $report r]
-set text [read $channel]
+set fields [json::json2dict [read $channel]]
 close $channel
-if {![regexp {"name":\s*"([^"]+)"} $text -> name] || ![regexp {"version":\s*"([^"]+)"} $text -> version]} {
+if {![dict exists $fields name] || ![dict exists $fields version]} {
     puts stderr "$report gives no name or version"
     exit 1
 }
+set name [dict get $fields name]
+set version [dict get $fields version]
 set stamp [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1]
 set label "signoff run signoff/$name.toml, $stamp UTC, signoff $version"
 

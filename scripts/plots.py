@@ -23,9 +23,6 @@ CORNERS = [
     ("fast_1p32V_70C", "ff", "1.32", 70, "tab:red"),
 ]
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 class DataError(Exception):
     pass
 
@@ -58,13 +55,6 @@ def read_table(path, sweep, columns):
             raise DataError(f"{path} line {number}: not a number in {' '.join(fields)}")
         rows.append(values)
     return {name: [row[header.index(name)] for row in rows] for name in [sweep] + columns}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise DataError(f"cannot read {text} as a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 # A later .param overrides an earlier one in ngspice, and the last value wins here too
@@ -100,24 +90,7 @@ def trim_code(folder):
         match = re.search(r"^code = (\d+)$", handle.read(), re.M)
     if not match:
         raise DataError(f"{path}: no line 'code = N'")
-    code = int(match.group(1))
-
-    box_code = deck_param(os.path.join(folder, "box.spice"), "code")
-    if box_code != str(code):
-        raise DataError(f"{folder}: command.log gives code {code}, box.spice ran code {box_code}")
-    return code
-
-
-# startup.dat holds no supply. We draw the source ramp as programmed in the deck instead.
-def supply_ramp(deck):
-    params = deck_params(deck)
-    with open(deck) as handle:
-        if not re.search(r"^vsupply supply 0 dc \{vdd\} pwl\(0 0 \{ramp\} \{vdd\}\)$", handle.read(), re.M):
-            raise DataError(f"{deck}: vsupply is not the ramp pwl(0 0 {{ramp}} {{vdd}})")
-    for name in ("vdd", "ramp"):
-        if name not in params:
-            raise DataError(f"{deck}: no .param {name}")
-    return spice_number(params["vdd"]), spice_number(params["ramp"]) * 1e6
+    return int(match.group(1))
 
 
 def new_figure(title, xlabel, ylabel):
@@ -136,16 +109,19 @@ def save(figure, run_line, path):
     plt.close(figure)
 
 
+# Mean of the eight outputs with a band from the least to the greatest
+def plot_band(axes, x, table, colour, label):
+    mean, low, high = spread(table)
+    axes.plot(x, mean, color=colour, marker="o", markersize=3, label=label)
+    axes.fill_between(x, low, high, color=colour, alpha=0.15, linewidth=0)
+
+
 def plot_temperature(run, run_line, path):
     figure, axes = new_figure("Output current against temperature after trim, extracted", "Temperature (C)", "Output current (nA)")
     for corner, process, supply, _, colour in CORNERS:
         folder = os.path.join(run, "spec", "trim", corner)
-        code = trim_code(folder)
         table = read_table(os.path.join(folder, f"box_{supply}.dat"), "temp-sweep", CURRENTS)
-        mean, low, high = spread(table)
-        temperature = table["temp-sweep"]
-        axes.plot(temperature, mean, color=colour, marker="o", markersize=3, label=f"{process}, {supply} V, code {code}")
-        axes.fill_between(temperature, low, high, color=colour, alpha=0.15, linewidth=0)
+        plot_band(axes, table["temp-sweep"], table, colour, f"{process}, {supply} V, code {trim_code(folder)}")
     axes.set_xlim(0, 70)
     axes.legend(title="mean of eight, band least to greatest", title_fontsize=7, fontsize=8)
     save(figure, run_line, path)
@@ -155,11 +131,9 @@ def plot_supply(run, run_line, path):
     figure, axes = new_figure("Output current against supply before trim, extracted", "Supply (V)", "Output current (nA)")
     for corner, process, _, temperature, colour in CORNERS:
         folder = os.path.join(run, "spec", "line", corner)
-        code = deck_param(os.path.join(folder, "run.sp"), "code")
         table = read_table(os.path.join(folder, "line.dat"), "v-sweep", ["v(vdd)"] + CURRENTS)
-        mean, low, high = spread(table)
-        axes.plot(table["v(vdd)"], mean, color=colour, label=f"{process}, {temperature} C, code {code}")
-        axes.fill_between(table["v(vdd)"], low, high, color=colour, alpha=0.15, linewidth=0)
+        code = deck_param(os.path.join(folder, "run.sp"), "code")
+        plot_band(axes, table["v(vdd)"], table, colour, f"{process}, {temperature} C, code {code}")
     axes.set_xlim(1.08, 1.32)
     axes.legend(title="mean of eight, band least to greatest", title_fontsize=7, fontsize=8)
     save(figure, run_line, path)
@@ -197,20 +171,15 @@ def plot_model(run, run_line, path):
 
 def plot_startup(run, run_line, path):
     figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100)
-    for axes, bench in zip(panels, ["startup_fast", "startup_slow"]):
+    for axes, bench, title in zip(panels, ["startup_fast", "startup_slow"], ["10 us supply ramp", "1 ms supply ramp"]):
         supply_axes = axes.twinx()
         for corner, process, _, temperature, colour in CORNERS:
-            folder = os.path.join(run, "spec", bench, corner)
-            table = read_table(os.path.join(folder, "startup.dat"), "time", CURRENTS)
+            table = read_table(os.path.join(run, "spec", bench, corner, "startup.dat"), "time", ["v(vdd)"] + CURRENTS)
             mean, _, _ = spread(table)
             time = [value * 1e6 for value in table["time"]]
             axes.plot(time, mean, color=colour, linewidth=1, label=f"{process}, {temperature} C")
-
-            vdd, ramp = supply_ramp(os.path.join(folder, "run.sp"))
-            supply_axes.plot([0, ramp, time[-1]], [0, vdd, vdd], color=colour, linewidth=0.8, linestyle="--")
-
-        label = f"{ramp:g} us" if ramp < 1000 else f"{ramp / 1000:g} ms"
-        axes.set_title(f"{label} supply ramp", fontsize=10)
+            supply_axes.plot(time, table["v(vdd)"], color=colour, linewidth=0.8, linestyle="--")
+        axes.set_title(title, fontsize=10)
         axes.set_xlabel("Time (us)")
         axes.set_xlim(0, time[-1])
         axes.grid(True, linewidth=0.4, alpha=0.5)
@@ -220,7 +189,7 @@ def plot_startup(run, run_line, path):
         if bench == "startup_fast":
             axes.set_ylabel("Mean output current (nA), solid")
         else:
-            supply_axes.set_ylabel("Supply source (V), dashed")
+            supply_axes.set_ylabel("vdd (V), dashed")
     panels[0].legend(fontsize=7, loc="lower right")
     save(figure, run_line, path)
 
@@ -282,7 +251,7 @@ CAPTIONS = [
     ("plot_supply.png", "Output current against supply at code 32, before trim, extracted layout (bench line)."),
     ("plot_code.png", "Mean output current against trim code at 27 C and 1.2 V, extracted layout (bench model)."),
     ("plot_startup.png", "Mean output current after a 10 us and a 1 ms supply ramp, extracted layout "
-     "(benches startup_fast and startup_slow). The dashed lines are the supply source's programmed ramp."),
+     "(benches startup_fast and startup_slow). The dashed lines are vdd."),
     ("plot_model.png", "The model against the extracted layout over temperature, isnk_lna at each corner's supply and code "
      "(bench model)."),
 ]

@@ -3,8 +3,6 @@
 .include spice/fantail_bias.spice
 
 .param ramp=10u code=32 en_on=1 en_rise=1
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 * supply, and the load supply that follows it
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -12,16 +10,19 @@ rsupply supply vdd 1
 eload load_supply 0 supply 0 1
 rload load_supply vload 1
 
-* enable and trim code, static pins that rise with the supply
-* en follows the supply, or with en_on=0 stays low until en_rise
-ven en_drive 0 dc {vdd*en_on} pwl(0 0 {ramp} {vdd*en_on} {en_rise} {vdd*en_on} {en_rise+1u} {vdd})
+* en and the six trim pins are CMOS levels of the supply, so they rise with
+* it. en follows the supply, or with en_on=0 stays low until en_rise and then
+* rises in 1 us. The code is the DC value of vcode, so that a dc sweep of
+* vcode steps through the codes.
+vcode code 0 dc {code}
+ben en_drive 0 v = v(supply) * (en_on + (1 - en_on) * min(1, max(0, (time - en_rise) / 1u)))
 ren en_drive en 1k
-vt0 t0_drive 0 dc {vdd*b0} pwl(0 0 {ramp} {vdd*b0})
-vt1 t1_drive 0 dc {vdd*b1} pwl(0 0 {ramp} {vdd*b1})
-vt2 t2_drive 0 dc {vdd*b2} pwl(0 0 {ramp} {vdd*b2})
-vt3 t3_drive 0 dc {vdd*b3} pwl(0 0 {ramp} {vdd*b3})
-vt4 t4_drive 0 dc {vdd*b4} pwl(0 0 {ramp} {vdd*b4})
-vt5 t5_drive 0 dc {vdd*b5} pwl(0 0 {ramp} {vdd*b5})
+bt0 t0_drive 0 v = v(supply) * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+bt1 t1_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bt2 t2_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bt3 t3_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bt4 t4_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bt5 t5_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 rt0 t0_drive trim0 1k
 rt1 t1_drive trim1 1k
 rt2 t2_drive trim2 1k

@@ -1,32 +1,0 @@
-* fantail_bias at DC for the model bench: trim code from the source vcode, pins follow the supply
-
-.include spice/fantail_bias.spice
-.include tb/loads.spice
-
-* supply, and the load supply that follows it
-vsupply supply 0 dc {vdd}
-rsupply supply vdd 1
-eload load_supply 0 supply 0 1
-rload load_supply vload 1
-
-* en and the six trim pins are CMOS levels of the supply, through 1 kOhm. The
-* code is the DC value of vcode, so a dc sweep of vcode steps through codes.
-vcode code 0 dc 32
-een en_drive 0 supply 0 1
-ren en_drive en 1k
-bt0 t0_drive 0 v = v(supply) * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
-bt1 t1_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bt2 t2_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bt3 t3_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bt4 t4_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bt5 t5_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-rt0 t0_drive trim0 1k
-rt1 t1_drive trim1 1k
-rt2 t2_drive trim2 1k
-rt3 t3_drive trim3 1k
-rt4 t4_drive trim4 1k
-rt5 t5_drive trim5 1k
-
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5
-+ pin_isnk_lna pin_isnk_mix pin_isnk_vco pin_isnk_bb pin_isrc_lna pin_isrc_mix pin_isrc_vco pin_isrc_bb
-+ fantail_bias

@@ -12,10 +12,12 @@ rload load_supply vload 1
 
 * en and the six trim pins are CMOS levels of the supply, so they rise with
 * it. en follows the supply, or with en_on=0 stays low until en_rise and then
-* rises in 1 us. The code is the DC value of vcode, so that a dc sweep of
+* rises in 1 us; its edge comes from a PWL source so that the transient has
+* breakpoints there. The code is the DC value of vcode, so that a dc sweep of
 * vcode steps through the codes.
 vcode code 0 dc {code}
-ben en_drive 0 v = v(supply) * (en_on + (1 - en_on) * min(1, max(0, (time - en_rise) / 1u)))
+ven en_level 0 dc {en_on} pwl(0 {en_on} {en_rise} {en_on} {en_rise+1u} 1)
+ben en_drive 0 v = v(supply) * v(en_level)
 ren en_drive en 1k
 bt0 t0_drive 0 v = v(supply) * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
 bt1 t1_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))

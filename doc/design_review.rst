@@ -19,7 +19,7 @@ Plan review
      - high
      - MN4 in series with MN3 needs a gate above V_GR + V_T, which only vdd or en reach, so V_GR follows the supply (160 to 190 %/V).
      - MN3 (diode) over MN4 (triode) with both gates on V_GR, a self-cascode that no supply node reaches. The MN4 fault becomes a drain-source short.
-     - ``line`` at every corner prints ``vgr_at_1p08`` and ``vgr_at_1p32`` (0.5838 and 0.5843 V at typical in the run of 2026-12-22 22:07 UTC). The planted fault ``tests/faults/core_mn4_shorted.patch`` lands vm on MN4's source end in the core's layout, so MN3 alone makes V_GR. The core then runs near 8 nA, no code brings the outputs above half of 250 nA, and the model bench prints no model figures, so model_tc fails at every corner (the [[fault]] of signoff/fantail_bias.toml passes in that run).
+     - ``line`` at every corner prints ``vgr_at_1p08`` and ``vgr_at_1p32`` (0.5838 and 0.5847 V at typical in the run of 2026-12-22 22:47 UTC). The planted fault ``tests/faults/core_mn4_shorted.patch`` lands vm on MN4's source end in the core's layout, so MN3 alone makes V_GR. The core then runs near 8 nA, no code brings the outputs above half of 250 nA, and the model bench prints no model figures, so model_tc fails at every corner (the [[fault]] of signoff/fantail_bias.toml passes in that run).
    * - DR-2
      - high
      - The first-cut core's loop gain rose with current, so the 50 nA point was unstable and a half-started state near 27 nA was a DC solution.
@@ -127,7 +127,7 @@ The first circuit, as it landed, was measured against the specification at the t
      - medium
      - Line sensitivity was 3.10 %/V at typical and 5.44 %/V at fast_1p32V_70C.
      - The longer MN1/MN2 and MNC1's larger offset hold MN2's drain further from its knee. The PMOS mirror is unchanged.
-     - ``line`` at every corner (row line, 1.97 %/V at typical, 2.04 %/V at slow).
+     - ``line`` at every corner (row line, 2.91 %/V at typical, 3.34 %/V at slow, in the run of 2026-12-22 22:47 UTC).
    * - RV-4
      - medium
      - vcp too high for the tree's PMOS master cascode at ff, and too little headroom for the trim input at ss.

@@ -6,7 +6,7 @@ The trim search sets the mean of the eight outputs to 250 nA at 27 C and 1.2 V. 
 Systematic error after trim
 ---------------------------
 
-The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the extracted cells (benches ``temperature``, ``line``, ``trim`` and ``function``), worst over typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_70C.
+The last column comes from the ``signoff run signoff/fantail_bias.toml`` of 2026-12-22 22:47 UTC on the extracted cells (benches ``temperature``, ``line``, ``trim`` and ``function``), worst over typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_70C.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the 
    * - Line error (line figure times 0.24 V)
      - 0.96% (4 %/V)
      - 0.48% (2 %/V)
-     - 0.49% (2.04 %/V at slow, 1.97 %/V at typical)
+     - 0.80% (3.34 %/V at slow, 2.91 %/V at typical), over the 2 %/V target
    * - Trim quantization (half the largest step, 1/(2 x 56))
      - 0.89%
      - 0.89%
@@ -34,7 +34,7 @@ The last column comes from one ``signoff run signoff/fantail_bias.toml`` on the 
    * - Sum
      - 5.15%
      - 3.07%
-     - 4.1%
+     - 4.4%
 
 The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 1.42% at typical and 2.67% at slow_1p08V_0C, the worst corner.
 
@@ -43,7 +43,7 @@ The core alone, drawn and extracted (``signoff run signoff/fb_core.toml``), drif
 Branch mismatch
 ---------------
 
-Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.92%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy will be the systematic error plus 3 sigma, 1.42% + 2.76% at typical on these figures.
+Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.92%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy is the systematic error plus 3 sigma, 1.42% + 2.76% at typical on these figures.
 
 The mismatch that trim must absorb
 ----------------------------------

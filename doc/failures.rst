@@ -115,3 +115,8 @@ Run time of the model bench
 ---------------------------
 
 The model bench first stepped the trim code with ``alter`` and an ``op`` at each code, as the trim search does with a fresh deck each time. On the extracted block one operating point takes about 3.4 s (near 1000 Newton iterations on 1914 equations), and even a dc sweep of the code source needs about 1.7 s a step, because each code switches legs on and off. All 64 codes took 3 min 38 s at one corner, too long for a fault run at three corners. The bench now sweeps codes 0, 21, 42 and 63, predicts the code from a line through them, and settles it among the three codes around the prediction. With the temperature, supply and core sweeps it takes about 45 s a corner.
+
+Trim pins held still in the line bench
+--------------------------------------
+
+The pins deck drove each trim pin from a source whose DC value was the corner's supply times the bit, so a dc sweep of vsupply moved vdd under pins that stayed put. The line bench then read 1.97 %/V at typical and 2.04 %/V at slow. In the block the pins come from logic on vdd, so the deck now makes them (and en) follow the supply, and the ``signoff run signoff/fantail_bias.toml`` of 2026-12-22 22:47 UTC reads 2.91 %/V at typical and 3.34 %/V at slow. That is still inside the 4 %/V row but over the 2 %/V design target of the error budget. The trim bench and the model bench already swept the supply with the pins following it, so the accuracy and model rows did not move.

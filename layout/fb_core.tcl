@@ -93,7 +93,7 @@ proc strap_side {name x} {
 # At 0.5 um width the generator's metal2 end pads would sit too close to the
 # gate strips, so these devices come with metal1 pads only and each end that
 # needs metal2 gets its own via1 landing just beyond the device.
-set column {DL 2.0 142 MN3 4.23 142 MR 6.46 86 MN4 8.69 142 DR 10.92 142}
+set column {DL 2.0 88 MN3 4.23 71 MR 6.46 88 MN4 8.69 71 DR 10.92 88}
 foreach {name x l} $column {
     set pads [expr {[string match D? $name] ? {} : {viasrc 0 viadrn 0}}]
     place sg13_lv_nmos $name $x 2.0 90 0.5 $l {*}$pads
@@ -126,7 +126,9 @@ proc end_landing {name side} {
 
 # MR is the resistor, and all three gates are on vgr
 rect metal2 [expr {[right MN3] - 0.29}] 2.45 [expr {[lindex $dev(MR) 0] + 0.29}] [expr {[top MR] - 0.3}]
-rect metal2 [expr {[right MR] - 0.29}] 2.45 [expr {[lindex $dev(MN4) 0] + 0.29}] 99.65
+set vgr_x 8.2
+set vgr_y [expr {[top MN4] - 1.0}]
+rect metal2 [expr {[right MR] - 0.29}] 2.45 [expr {[lindex $dev(MN4) 0] + 0.29}] [expr {$vgr_y + 0.2}]
 
 # MN3's drain to its gate strip on the right, above the device
 set y [end_landing MN3 top]
@@ -145,6 +147,11 @@ rect metal4 [expr {[cx MN3] - 0.3}] 1.4 [expr {[cx MN3] + 0.1}] [expr {$vm_high 
 via [expr {[cx MN3] - 0.1}] $vm_high via3
 rect metal3 [expr {[cx MN3] - 0.1}] [expr {$vm_high - 0.15}] [expr {[cx MN4] - 0.1}] [expr {$vm_high + 0.15}]
 via [expr {[cx MN4] - 0.1}] $vm_high via2
+
+# vgr goes up on metal4 past MN4's head, which is vm
+via $vgr_x $vgr_y via2 via3
+rect metal4 [expr {$vgr_x - 0.2}] $vgr_y [expr {$vgr_x + 0.2}] 99.65
+via $vgr_x 99.5 via3
 
 # MN1 and MN2 as a 3 x 3 common-centroid array of 5/16 units, MN1 in the centre,
 # inside a ring of dummies
@@ -273,9 +280,10 @@ rect metal2 33.43 93.095 33.9 93.335
 rect metal2 33.9 93.065 34.45 93.365
 via $vgn_x 93.215 via2 via3
 
-# PMOS mirror: nine halves of 1/20 (the two of MP7 are 0.92/20) in a mirrored
-# row with MP8 in the middle, a dummy at each end, and the five cascodes below
-set row {DP0 MP1a MP2a MP3a MP7a MP8 MP7b MP3b MP2b MP1b DP1}
+# PMOS mirror: eleven halves of 1/20 (the two of MP7 are 1/21.74) in a
+# mirrored row with MP8 in the middle, a dummy at each end, and the five
+# cascodes below. MP3 has four halves, because the vgr branch runs at 2 I_C.
+set row {DP0 MP1a MP2a MP3a MP3c MP7a MP8 MP7b MP3d MP3b MP2b MP1b DP1}
 set track_y {MP1 104.0 MP2 104.7 MP3 105.4 MP7 106.1 MP8 106.8}
 set k 0
 foreach name $row {
@@ -298,7 +306,7 @@ foreach name [lrange $row 1 end-1] {
     lappend reach([string range $name 0 2]) $x
 }
 
-set cascodes {MC1 19.98 2 MP1 MC2 24.44 2 MP2 MC3 28.9 2 MP3 MC7 33.36 2 MP7 MC8 37.82 1 MP8}
+set cascodes {MC1 19.98 2 MP1 MC2 24.44 2 MP2 MC3 28.9 4 MP3 MC7 33.36 2 MP7 MC8 37.82 1 MP8}
 foreach {name x w mirror} $cascodes {
     place sg13_lv_pmos $name [expr {$x - ($w + 0.73) / 2.0}] 101.4 270 $w 1
     set y [dict get $track_y $mirror]
@@ -325,8 +333,7 @@ via 24.44 $vgp_y via3
 # vgr from MC3 to the gates of the long column; itrim and icas to the edge
 rect metal2 28.75 99.35 29.05 [bottom MC3]
 via 28.9 99.5 via2
-rect metal3 8.29 99.35 29.05 99.65
-via 8.44 99.5 via2
+rect metal3 [expr {$vgr_x - 0.15}] 99.35 29.05 99.65
 rect metal2 33.21 99.35 33.51 [bottom MC7]
 via 33.36 99.5 via2
 rect metal3 33.21 99.35 52.2 99.65

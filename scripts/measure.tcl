@@ -76,6 +76,9 @@ proc bench_startup {folder ramp_end} {
     set settle [fb::settle_us $times $waves $ramp_end 1.0 $live_min]
     if {$settle ne ""} {
         fb::figure settle_us $settle
+
+        # the start-up's own supply current once the core runs
+        fb::figure idle_na [expr {abs([lindex [fb::column $table i(vm_startup)] end]) * 1e9}]
     } else {
         puts "no settling time: an output ends below [expr {$live_min * 1e9}] nA"
     }

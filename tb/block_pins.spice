@@ -32,6 +32,8 @@ rt3 t3_drive trim3 1k
 rt4 t4_drive trim4 1k
 rt5 t5_drive trim5 1k
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5
+* the start-up's supply on its own ammeter
+vm_startup vdd vdd_startup 0
+xdut vdd vdd_startup 0 en trim0 trim1 trim2 trim3 trim4 trim5
 + pin_isnk_lna pin_isnk_mix pin_isnk_vco pin_isnk_bb pin_isrc_lna pin_isrc_mix pin_isrc_vco pin_isrc_bb
-+ fantail_bias
++ fantail_bias_split

@@ -8,12 +8,13 @@ T {mirror unit, 2/20 for matching
 at low gm/I} -110 78 0 1 0.2 0.2 {}
 T {2/20 unit, diode side
 through MC2} 590 78 0 0 0.2 0.2 {}
-T {2/20 unit, feeds
-MN3 and MN4} 1070 78 0 0 0.2 0.2 {}
+T {two units, so MN3 and MN4
+run at 2 I_C and vgr settles
+faster} 1070 78 0 0 0.2 0.2 {}
 T {2/1 cascode, short since
 it need not match} -110 338 0 1 0.2 0.2 {}
 T {2/1 cascode} 590 338 0 0 0.2 0.2 {}
-T {2/1 cascode} 1070 338 0 0 0.2 0.2 {}
+T {4/1 cascode} 1070 338 0 0 0.2 0.2 {}
 T {diode at about 320x the current
 density of MNC2, which keeps MN2
 saturated when hot} -110 538 0 1 0.2 0.2 {}
@@ -167,17 +168,17 @@ N 960 920 1010 920 {lab=vss}
 N 1440 740 1490 740 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 100 0 1 {name=MP1 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MP2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MP3 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MP3 l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 360 0 1 {name=MC1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 360 0 0 {name=MC2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 360 0 0 {name=MC3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 360 0 0 {name=MC3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 560 0 1 {name=MNC1 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 560 0 0 {name=MNC2 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 740 0 1 {name=MN1 l=16u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 740 0 0 {name=MN2 l=16u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 1 {name=MR l=86u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=MN3 l=142u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 920 0 0 {name=MN4 l=142u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 1 {name=MR l=88u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=MN3 l=71u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 920 0 0 {name=MN4 l=71u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 740 0 0 {name=MN6 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 100 0 0 {name=MB l=100u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MP7 l=21.74u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -4,95 +4,121 @@ K {}
 V {}
 S {}
 E {}
-T {weak pull-up of S, a few nA,
-loses to MSS once V_GR is live} 110 78 0 0 0.2 0.2 {}
-T {senses V_GR, pulls S low
-when the core runs} 110 458 0 0 0.2 0.2 {}
-T {minimum size, a short lv NMOS
-leaks least at V_GS = 0} 370 378 0 1 0.2 0.2 {}
-T {the stack cuts the off
-current a further 3x} 370 538 0 1 0.2 0.2 {}
-T {opens the core's starved
-cascodes at power-up} 990 378 0 0 0.2 0.2 {}
-T {stacked like MSI2} 990 538 0 0 0.2 0.2 {}
-T {no start-up current
-while en is low} 790 738 0 0 0.2 0.2 {}
-T {en low ties vgp to vdd} 590 78 0 0 0.2 0.2 {}
-T {5x5 um kick, lifts S on a
-fast vdd ramp before MSP can} -270 210 0 1 0.2 0.2 {}
-T {fb_startup} -340 -230 0 0 0.6 0.6 {}
-T {Senses the core on V_GR and pulls vgp and vcpc down while the core is dead. en low holds the core off.} -340 -160 0 0 0.3 0.3 {}
-N -340 0 -240 0 {lab=vdd}
-N -240 0 0 0 {lab=vdd}
-N 0 0 480 0 {lab=vdd}
-N -340 880 0 880 {lab=vss}
-N 0 880 680 880 {lab=vss}
-N -240 0 -240 110 {lab=vdd}
-N -240 170 -240 260 {lab=s}
-N -240 260 0 260 {lab=s}
+T {fb_startup} -300 -230 0 0 0.6 0.6 {}
+T {Injects into vgp and vcpc until a copy of the core current has charged cs. After that no static current flows. en low holds the core off and empties cs.} -300 -160 0 0 0.3 0.3 {}
+T {I_C/2; once cs reaches
+vdd it has no V_DS
+and carries nothing} 50 120 0 0 0.2 0.2 {}
+T {12x12 um, about 0.22 pF} -220 500 0 0 0.2 0.2 {}
+T {short lv NMOS leak
+least at V_GS = 0} 60 480 0 0 0.2 0.2 {}
+T {S = not (cs or enb),
+so S is low while en is low} 230 60 0 0 0.2 0.2 {}
+T {enb} 530 200 0 0 0.2 0.2 {}
+T {minimum size, stacked,
+so they leak little
+into vgp once S is low} 830 440 0 0 0.2 0.2 {}
+T {long, limits the injection
+to a few hundred nA; its gate
+is at vdd only while injecting} 1000 800 0 0 0.2 0.2 {}
+T {en low ties vgp to vdd} 830 60 0 0 0.2 0.2 {}
+N -340 0 1460 0 {lab=vdd}
+N -340 1000 1460 1000 {lab=vss}
 N 0 0 0 70 {lab=vdd}
-N 0 130 0 260 {lab=s}
-N 0 260 0 450 {lab=s}
-N 0 510 0 880 {lab=vss}
-N -90 100 -40 100 {lab=vss}
-N -140 480 -40 480 {lab=vgr}
-N 0 260 680 260 {lab=s}
-N 680 260 680 400 {lab=s}
-N 680 400 680 560 {lab=s}
-N 520 400 680 400 {lab=s}
-N 680 400 840 400 {lab=s}
-N 520 560 680 560 {lab=s}
-N 680 560 840 560 {lab=s}
-N 480 0 480 70 {lab=vdd}
-N 380 100 440 100 {lab=en}
-N 480 130 480 200 {lab=vgp}
-N 480 200 480 370 {lab=vgp}
-N 480 200 580 200 {lab=vgp}
-N 480 430 480 530 {lab=ni}
-N 880 200 880 370 {lab=vcpc}
-N 880 200 980 200 {lab=vcpc}
-N 880 430 880 530 {lab=nc}
-N 480 590 480 660 {lab=ne}
-N 480 660 680 660 {lab=ne}
-N 680 660 880 660 {lab=ne}
-N 880 590 880 660 {lab=ne}
-N 680 660 680 730 {lab=ne}
-N 580 760 640 760 {lab=en}
-N 680 790 680 880 {lab=vss}
-N 0 100 50 100 {lab=vdd}
-N 480 100 530 100 {lab=vdd}
-N 0 480 50 480 {lab=vss}
-N 430 400 480 400 {lab=vss}
-N 430 560 480 560 {lab=vss}
-N 880 400 930 400 {lab=vss}
-N 880 560 930 560 {lab=vss}
-N 680 760 730 760 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 100 0 0 {name=MSP l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 480 0 0 {name=MSS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 1 {name=MSI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 1 {name=MSI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 400 0 0 {name=MSC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 560 0 0 {name=MSC2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 760 0 0 {name=MSE l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MDP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -240 140 0 0 {name=CK model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {ipin.sym} 380 100 0 0 {name=p6 lab=en}
+N 0 130 0 270 {lab=cs}
+N 0 330 0 390 {lab=nr}
+N 0 450 0 1000 {lab=vss}
+N -40 300 -80 300 {lab=enb}
+N -80 300 -80 420 {lab=enb}
+N -80 420 -40 420 {lab=enb}
+N -240 200 0 200 {lab=cs}
+N -240 200 -240 270 {lab=cs}
+N -240 330 -240 1000 {lab=vss}
+N 200 0 200 70 {lab=vdd}
+N 200 130 200 210 {lab=sp}
+N 200 270 200 380 {lab=s}
+N 200 380 320 380 {lab=s}
+N 200 440 200 1000 {lab=vss}
+N 320 440 320 480 {lab=vss}
+N 200 480 320 480 {lab=vss}
+N 160 100 120 100 {lab=cs}
+N 120 100 120 410 {lab=cs}
+N 120 410 160 410 {lab=cs}
+N 0 200 120 200 {lab=cs}
+N 500 0 500 70 {lab=vdd}
+N 500 130 500 270 {lab=enb}
+N 500 330 500 1000 {lab=vss}
+N 460 100 420 100 {lab=en}
+N 420 100 420 300 {lab=en}
+N 420 300 460 300 {lab=en}
+N 340 -60 420 -60 {lab=en}
+N 420 -60 420 100 {lab=en}
+N 780 0 780 70 {lab=vdd}
+N 780 130 780 370 {lab=vgp}
+N 780 200 880 200 {lab=vgp}
+N 780 430 780 530 {lab=ni}
+N 1180 430 1180 530 {lab=nc}
+N 820 400 980 400 {lab=s}
+N 820 560 980 560 {lab=s}
+N 980 400 980 560 {lab=s}
+N 980 400 1140 400 {lab=s}
+N 980 560 1140 560 {lab=s}
+N 980 260 980 400 {lab=s}
+N 1180 200 1180 370 {lab=vcpc}
+N 1180 200 1280 200 {lab=vcpc}
+N 780 590 780 660 {lab=ne}
+N 780 660 1180 660 {lab=ne}
+N 1180 590 1180 660 {lab=ne}
+N 980 660 980 730 {lab=ne}
+N 980 790 980 1000 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 100 0 0 {name=MCP l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 100 0 0 {name=l2 sig_type=std_logic lab=vgp}
+C {lab_wire.sym} 0 240 0 1 {name=l3 sig_type=std_logic lab=cs}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 300 0 0 {name=MRS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 420 0 0 {name=MRS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 0 360 0 1 {name=l4 sig_type=std_logic lab=nr}
+C {lab_pin.sym} -80 360 0 0 {name=l7 sig_type=std_logic lab=enb}
+C {sg13g2_pr/cap_cmim.sym} -240 300 0 0 {name=CS model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 100 0 0 {name=MNA1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 240 0 0 {name=MNA2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 200 170 0 1 {name=l10 sig_type=std_logic lab=sp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 410 0 0 {name=MNB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 410 0 0 {name=MNB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 240 0 0 {name=l13 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 280 410 0 0 {name=l14 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 200 330 0 1 {name=l15 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 100 0 0 {name=MEP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 300 0 0 {name=MEN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 200 0 1 {name=l18 sig_type=std_logic lab=enb}
+C {ipin.sym} 340 -60 0 0 {name=p6 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 100 0 0 {name=MDP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 100 0 0 {name=l20 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 1 {name=MSI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 560 0 1 {name=MSI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=MSC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 560 0 0 {name=MSC2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 780 480 0 0 {name=l21 sig_type=std_logic lab=ni}
+C {lab_wire.sym} 1180 480 0 1 {name=l22 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 980 260 0 0 {name=l27 sig_type=std_logic lab=s}
+C {lab_wire.sym} 980 700 0 1 {name=l28 sig_type=std_logic lab=ne}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 760 0 0 {name=MSL l=120u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 760 0 0 {name=l30 sig_type=std_logic lab=s}
 C {iopin.sym} -340 0 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -340 880 0 1 {name=p2 lab=vss}
-C {iopin.sym} 580 200 0 0 {name=p7 lab=vgp}
-C {iopin.sym} -140 480 0 1 {name=p4 lab=vgr}
-C {iopin.sym} 980 200 0 0 {name=p9 lab=vcpc}
-C {lab_pin.sym} -90 100 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 0 200 0 1 {name=l5 sig_type=std_logic lab=s}
-C {lab_wire.sym} 480 480 0 0 {name=l8 sig_type=std_logic lab=ni}
-C {lab_wire.sym} 880 480 0 1 {name=l10 sig_type=std_logic lab=nc}
-C {lab_wire.sym} 680 700 0 1 {name=l11 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 580 760 0 0 {name=l12 sig_type=std_logic lab=en}
-C {lab_pin.sym} 50 100 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 530 100 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 50 480 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 430 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 430 560 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 930 400 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 930 560 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 730 760 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {iopin.sym} -340 1000 0 1 {name=p2 lab=vss}
+C {iopin.sym} 880 200 0 0 {name=p7 lab=vgp}
+C {iopin.sym} 1280 200 0 0 {name=p9 lab=vcpc}
+C {lab_pin.sym} 0 100 0 1 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 300 0 1 {name=l502 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 420 0 1 {name=l503 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 100 0 1 {name=l504 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 240 0 1 {name=l505 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 410 0 1 {name=l506 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 410 0 1 {name=l507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 100 0 1 {name=l508 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 300 0 1 {name=l509 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 100 0 1 {name=l510 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 400 0 0 {name=l511 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 560 0 0 {name=l512 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 400 0 1 {name=l513 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 560 0 1 {name=l514 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 760 0 1 {name=l515 sig_type=std_logic lab=vss}

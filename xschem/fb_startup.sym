@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 140 100 140 {}
-L 4 -100 -10 -100 140 {}
-L 4 100 -10 100 140 {}
-T {@symname} -60 145 0 0 0.3 0.3 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -10 -100 120 {}
+L 4 100 -10 100 120 {}
+T {@symname} -60 125 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=en dir=in}
 L 7 -120 10 -100 10 {}
@@ -25,9 +25,6 @@ T {vss} -95 44 0 0 0.15 0.15 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=vgp dir=inout}
 L 7 -120 70 -100 70 {}
 T {vgp} -95 64 0 0 0.15 0.15 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=vgr dir=inout}
+B 5 -122.5 87.5 -117.5 92.5 {name=vcpc dir=inout}
 L 7 -120 90 -100 90 {}
-T {vgr} -95 84 0 0 0.15 0.15 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=vcpc dir=inout}
-L 7 -120 110 -100 110 {}
-T {vcpc} -95 104 0 0 0.15 0.15 {}
+T {vcpc} -95 84 0 0 0.15 0.15 {}

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tables of figures for the datasheet and README from signoff runs: tables.tcl RUN_ROOT FILE...
+# Tables of figures for the datasheet and README from signoff runs: tables.tcl ?-project DIR? RUN_ROOT FILE...
 
 package require csv
 package require json
@@ -12,7 +12,7 @@ namespace eval tables {
     variable trim_base 56
     variable cells {fb_core fb_startup fb_cascode_bias fb_trim fb_tree}
     variable cell_runs {fb_core fb_startup fb_trim fb_tree}
-    variable table_columns {Row Limit Worst Unit Where Least Greatest Status}
+    variable project .
     variable runs {}
 }
 
@@ -30,12 +30,89 @@ proc tables::is_number {text} {
     expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
 }
 
-# values.csv: row name -> list of {where value unit}, in the order the rows first appear
+# Configuration
+#
+# Only the flat TOML of our configuration files is read: [table] and
+# [[array]] headers, and one-line key = value pairs of strings, numbers,
+# booleans, arrays of those and inline tables of scalars. Any other line is an
+# error. An array or an inline table is kept as written, because no table
+# needs one.
+proc tables::read_toml {path} {
+    set scalar {"(?:[^"\\]|\\["\\])*"|[+-]?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?|true|false}
+    set pair [string map [list SCALAR $scalar] \
+        {^([\w-]+)\s*=\s*(SCALAR|\[\s*(?:(?:SCALAR)\s*,\s*)*(?:SCALAR)?\s*\]|\{\s*(?:[\w-]+\s*=\s*(?:SCALAR)\s*,\s*)*[\w-]+\s*=\s*(?:SCALAR)\s*\})\s*(?:#.*)?$}]
+    set sections [list [list "" {}]]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^(\[\[[\w.-]+\]\]|\[[\w.-]+\])\s*(?:#.*)?$} $line -> header]} {
+            lappend sections [list $header {}]
+        } elseif {[regexp $pair $line -> key value]} {
+            if {[string index $value 0] eq "\""} {
+                set value [string map {\\\" \" \\\\ \\} [string range $value 1 end-1]]
+            }
+            set keys [lindex $sections end 1]
+            dict set keys $key $value
+            lset sections end 1 $keys
+        } else {
+            error "$path line $number cannot be read: $line"
+        }
+    }
+    return $sections
+}
+
+# The [[spec]] tables of a configuration, those of its included file first
+proc tables::spec_tables {path} {
+    variable project
+    set sections [read_toml $path]
+    set tables {}
+    set top [lindex $sections 0 1]
+    if {[dict exists $top include]} {
+        set tables [spec_tables [file join $project [dict get $top include]]]
+    }
+    foreach section $sections {
+        lassign $section header keys
+        if {$header eq "\[\[spec\]\]"} {
+            lappend tables $keys
+        }
+    }
+    return $tables
+}
+
+# signoff/NAME.toml: row name -> dict of about, min, max, unit and stretch, in the order of the file
+proc tables::config {name} {
+    variable project
+    set path [file join $project signoff $name.toml]
+    set rows [dict create]
+    foreach table [spec_tables $path] {
+        if {![dict exists $table name]} {
+            error "$path has a \[\[spec\]\] row with no name"
+        }
+        set row [dict merge {about "" min "" max "" unit "" stretch false} $table]
+        set row_name [dict get $row name]
+        if {[dict exists $rows $row_name]} {
+            error "$path has the row $row_name twice"
+        }
+        if {[dict get $row about] eq ""} {
+            dict set row about $row_name
+        }
+        dict set rows $row_name $row
+    }
+    return $rows
+}
+
+# Run files
+
+# values.csv: row name -> list of {where value}, in the order of the file
 proc tables::read_values {path} {
     set lines [split [string trimright [read_text $path] \n] \n]
     set header [csv::split [string trimright [lindex $lines 0] \r]]
     set columns {}
-    foreach name {row where value unit netlist} {
+    foreach name {row where value} {
         set index [lsearch -exact $header $name]
         if {$index < 0} {
             error "$path has no column $name"
@@ -57,61 +134,15 @@ proc tables::read_values {path} {
         set name [lindex $fields [dict get $columns row]]
         set where [lindex $fields [dict get $columns where]]
         set value [lindex $fields [dict get $columns value]]
-        set unit [lindex $fields [dict get $columns unit]]
         if {$name eq "" || $where eq ""} {
             error "$path line $number is garbled: no row name or place"
         }
-        if {$value ne "" && ![is_number $value]} {
+        if {![is_number $value]} {
             error "$path line $number is garbled: '$value' is not a number"
         }
-        dict lappend rows $name [list $where $value $unit]
-    }
-    if {[dict size $rows] == 0} {
-        error "$path holds no rows"
+        dict lappend rows $name [list $where $value]
     }
     return $rows
-}
-
-# table.md: one dict for each line below the header, keyed by the lower-case column names
-proc tables::read_table_md {path} {
-    variable table_columns
-    set lines [split [string trimright [read_text $path] \n] \n]
-    set keys [lmap column $table_columns {string tolower $column}]
-    if {[split_md [lindex $lines 0]] ne $table_columns} {
-        error "$path does not start with the header | [join $table_columns { | }] |"
-    }
-    if {![regexp {^\|(\s*:?-+:?\s*\|)+$} [lindex $lines 1]]} {
-        error "$path line 2 is not a separator line"
-    }
-    set entries {}
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set cells [split_md $line]
-        if {[llength $cells] != [llength $keys]} {
-            error "$path line $number is garbled: [llength $cells] cells, not [llength $keys]"
-        }
-        set entry [dict create line $number]
-        foreach key $keys cell $cells {
-            dict set entry $key $cell
-        }
-        if {![regexp {^(met|missed|not measured)( \(stretch\))?$} [dict get $entry status]]} {
-            error "$path line $number has an unknown status '[dict get $entry status]'"
-        }
-        lappend entries $entry
-    }
-    if {[llength $entries] == 0} {
-        error "$path holds no rows"
-    }
-    return $entries
-}
-
-proc tables::split_md {line} {
-    set line [string trim $line]
-    if {![string match |*| $line] || [string length $line] < 2} {
-        return {}
-    }
-    lmap cell [split [string range $line 1 end-1] |] {string trim $cell}
 }
 
 proc tables::read_report {path} {
@@ -127,116 +158,8 @@ proc tables::read_report {path} {
     return $report
 }
 
-# Names of rows that signoff judged but that have no line in values.csv
-proc tables::unmeasured_names {report measured} {
-    if {![dict exists $report checks spec items]} {
-        return {}
-    }
-    set names {}
-    foreach item [dict get $report checks spec items] {
-        set name [dict get $item name]
-        if {[string first / $name] < 0 && [dict get $item status] ne "pass" && $name ni $measured} {
-            lappend names $name
-        }
-    }
-    return $names
-}
-
-proc tables::near {a b} {
-    expr {abs($a - $b) <= 2e-4 * max(abs($a), abs($b)) + 1e-30}
-}
-
-# table.md carries no row names, so its lines are paired with values.csv by
-# order. A not-measured row has no line in values.csv and takes its name from
-# report.json. Every pair is checked against the table's own Least, Greatest,
-# Where and Unit, so the two files can never drift apart unnoticed.
-proc tables::pair_rows {entries values unmeasured source} {
-    set names [dict keys $values]
-    set expected [expr {[llength $names] + [llength $unmeasured]}]
-    if {[llength $entries] != $expected} {
-        error "$source: table.md has [llength $entries] rows, values.csv and report.json name $expected"
-    }
-    set rows [dict create]
-    set order {}
-    set next 0
-    set next_unmeasured 0
-    foreach entry $entries {
-        set status [dict get $entry status]
-        set blank_row 0
-        if {$next < [llength $names]} {
-            set blank_row [expr {[measured_values [dict get $values [lindex $names $next]]] eq ""}]
-        }
-        if {[string match "not measured*" $status] && !$blank_row} {
-            if {$next_unmeasured >= [llength $unmeasured]} {
-                error "$source: table.md line [dict get $entry line] is not measured, and report.json names no such row"
-            }
-            set name [lindex $unmeasured $next_unmeasured]
-            incr next_unmeasured
-            dict set entry lines {}
-        } else {
-            if {$next >= [llength $names]} {
-                error "$source: table.md line [dict get $entry line] has no row in values.csv"
-            }
-            set name [lindex $names $next]
-            incr next
-            dict set entry lines [dict get $values $name]
-        }
-        dict set entry name $name
-        check_pair $source $entry
-        dict set rows $name $entry
-        lappend order $name
-    }
-    return [list $rows $order]
-}
-
-proc tables::measured_values {lines} {
-    set measured {}
-    foreach line $lines {
-        lassign $line where value
-        if {$value ne ""} {
-            lappend measured $value
-        }
-    }
-    return $measured
-}
-
-proc tables::check_pair {source entry} {
-    set name [dict get $entry name]
-    set where "$source: table.md line [dict get $entry line] against row $name of values.csv"
-    set values [measured_values [dict get $entry lines]]
-    set status [dict get $entry status]
-    if {[llength $values] == 0} {
-        if {![string match "not measured*" $status]} {
-            error "$where: no value, but the status is '$status'"
-        }
-        return
-    }
-    if {[string match "not measured*" $status]} {
-        error "$where: values, but the status is '$status'"
-    }
-    if {[llength $values] != [llength [dict get $entry lines]]} {
-        error "$where: some places have no value"
-    }
-    set least [tcl::mathfunc::min {*}$values]
-    set greatest [tcl::mathfunc::max {*}$values]
-    foreach key {least greatest} {
-        set printed [dict get $entry $key]
-        if {![is_number $printed] || ![near $printed [set $key]]} {
-            error "$where: $key is $printed in table.md and [set $key] in values.csv"
-        }
-    }
-    set places [lmap line [dict get $entry lines] {lindex $line 0}]
-    if {[dict get $entry where] ni $places} {
-        error "$where: worst place '[dict get $entry where]' is not in values.csv"
-    }
-    foreach line [dict get $entry lines] {
-        if {[lindex $line 2] ne [dict get $entry unit]} {
-            error "$where: unit '[lindex $line 2]' in values.csv, '[dict get $entry unit]' in table.md"
-        }
-    }
-}
-
-# Runs are read once; a run is a dict of name, version, date, figures, inputs and rows
+# Runs are read once. A row that the configuration names and values.csv
+# lacks was not measured by that run, and its tables say so.
 proc tables::run {root name} {
     variable runs
     set folder [file join $root $name]
@@ -248,18 +171,27 @@ proc tables::run {root name} {
     }
     set report_path [file join $folder report.json]
     set report [read_report $report_path]
-    set values [read_values [file join $folder spec values.csv]]
-    set entries [read_table_md [file join $folder spec table.md]]
-    set unmeasured [unmeasured_names $report [dict keys $values]]
-    lassign [pair_rows $entries $values $unmeasured $folder] rows order
+    set items [dict create]
+    set notes {}
+    if {[dict exists $report checks spec]} {
+        set spec [dict get $report checks spec]
+        foreach item [dict get $spec items] {
+            dict set items [dict get $item name] [dict get $item status]
+        }
+        if {[dict exists $spec notes]} {
+            set notes [dict get $spec notes]
+        }
+    }
     set run [dict create \
         name [dict get $report name] \
         version [dict get $report version] \
         date [clock format [file mtime $report_path] -format "%Y-%m-%d %H:%M" -gmt 1] \
         figures [dict get $report figures] \
         inputs [dict keys [dict get $report inputs]] \
-        order $order \
-        rows $rows]
+        items $items \
+        notes $notes \
+        values [read_values [file join $folder spec values.csv]] \
+        rows [config $name]]
     dict set runs $folder $run
     return $run
 }
@@ -320,15 +252,33 @@ proc tables::area {root cell} {
     error "no run measured the area of $cell"
 }
 
-proc tables::has_row {run name} {
-    dict exists $run rows $name
-}
-
-proc tables::row {run name} {
-    if {![has_row $run $name]} {
-        error "run [dict get $run name] has no row $name"
+proc tables::config_row {run name} {
+    if {![dict exists $run rows $name]} {
+        error "signoff/[dict get $run name].toml has no row $name"
     }
     return [dict get $run rows $name]
+}
+
+# met or missed as the run judged the row, from its item or, for a stretch
+# row, from its note
+proc tables::status {run name} {
+    set report "report.json of run [dict get $run name]"
+    if {[dict get [config_row $run $name] stretch]} {
+        foreach note [dict get $run notes] {
+            if {[regexp {^stretch row (\S+), (met|missed): } $note -> row word] && $row eq $name} {
+                return "$word (stretch)"
+            }
+        }
+        error "$report has no note on the stretch row $name"
+    }
+    if {![dict exists $run items $name]} {
+        error "$report has no item $name"
+    }
+    switch -- [dict get $run items $name] {
+        pass {return met}
+        fail {return missed}
+    }
+    error "$report gives the item $name the status '[dict get $run items $name]'"
 }
 
 # Reduces a row to its kind (corners, samples or single), the corner of a
@@ -336,13 +286,14 @@ proc tables::row {run name} {
 proc tables::summary {run name} {
     variable corners
     variable typical
-    set entry [row $run $name]
-    set summary [dict create name $name entry $entry unit [dict get $entry unit] measured 0]
-    set lines [dict get $entry lines]
-    if {[llength [measured_values $lines]] == 0} {
+    set row [config_row $run $name]
+    set summary [dict create name $name row $row unit [dict get $row unit] measured 0]
+    if {![dict exists $run values $name]} {
         return $summary
     }
+    set lines [dict get $run values $name]
     dict set summary measured 1
+    dict set summary lines $lines
     set kinds {}
     set samples {}
     set by_corner [dict create]
@@ -390,11 +341,6 @@ proc tables::summary {run name} {
     dict set summary kind $kind
     dict set summary least [tcl::mathfunc::min {*}$values]
     dict set summary greatest [tcl::mathfunc::max {*}$values]
-    foreach line $lines {
-        if {[lindex $line 0] eq [dict get $entry where]} {
-            dict set summary worst [lindex $line 1]
-        }
-    }
     return $summary
 }
 
@@ -424,13 +370,21 @@ proc tables::with_unit {text unit} {
     return "$text $unit"
 }
 
-proc tables::limit_text {limit unit} {
+# The limit as signoff words it, each bound to seven significant figures
+proc tables::limit_text {row} {
     set parts {}
-    foreach part [split $limit ,] {
-        if {![regexp {^\s*(at most|at least) (\S+)\s*$} $part -> bound value] || ![is_number $value]} {
-            error "unparsed limit '$limit'"
+    foreach {key bound} {min "at least" max "at most"} {
+        set value [dict get $row $key]
+        if {$value eq ""} {
+            continue
         }
-        lappend parts "$bound [with_unit $value $unit]"
+        if {![is_number $value]} {
+            error "row [dict get $row name]: $key '$value' is not a number"
+        }
+        lappend parts "$bound [with_unit [format %.7g $value] [dict get $row unit]]"
+    }
+    if {[llength $parts] == 0} {
+        error "row [dict get $row name] has no min or max"
     }
     return [join $parts ", "]
 }
@@ -481,11 +435,11 @@ proc tables::spread_cells {summary {scale 1.0}} {
     if {$typ ne ""} {
         return [list "" $typ ""]
     }
-    set limit [dict get $summary entry limit]
-    if {[regexp {^at least [^,]*$} $limit]} {
+    set row [dict get $summary row]
+    if {[dict get $row max] eq ""} {
         return [list $least "" ""]
     }
-    if {[regexp {^at most [^,]*$} $limit]} {
+    if {[dict get $row min] eq ""} {
         return [list "" "" $greatest]
     }
     return [list $least "" $greatest]
@@ -507,7 +461,7 @@ proc tables::plain_row {run name parameter text {scale 1.0} {unit ""}} {
 }
 
 proc tables::require_unit {summary unit} {
-    if {[dict get $summary measured] && [dict get $summary unit] ne $unit} {
+    if {[dict get $summary unit] ne $unit} {
         error "row [dict get $summary name] is in '[dict get $summary unit]', not '$unit'"
     }
 }
@@ -604,13 +558,8 @@ proc tables::startup_live_row {run} {
         {*}[spread_cells $summary] [dict get $fast unit] [source $run]]
 }
 
-# A model row keeps its place until the row exists in the run
-proc tables::model_row {run name parameter text unit source} {
-    if {![has_row $run $name]} {
-        return [list $parameter $text "" "not measured" "" $unit $source]
-    }
-    set row [plain_row $run $name $parameter $text]
-    return [lreplace $row end end $source]
+proc tables::model_row {run name parameter text source} {
+    lreplace [plain_row $run $name $parameter $text] end end $source
 }
 
 proc tables::electrical_rows {root} {
@@ -626,8 +575,7 @@ proc tables::electrical_rows {root} {
     lappend rows [total_accuracy_row $top]
     lappend rows [plain_row $top mismatch "Branch mismatch sigma" "c4-corrected spread of the eight outputs"]
 
-    set common [summary $top common_sigma]
-    require_unit $common ""
+    require_unit [summary $top common_sigma] ""
     lappend rows [plain_row $top common_sigma "Common mismatch removed by trim" \
         "spread of the mean of the eight outputs" 100.0 %]
 
@@ -653,14 +601,12 @@ proc tables::electrical_rows {root} {
     lappend rows [plain_row $top trim_code "Trim code chosen" "search at 27 C and 1.2 V"]
     lappend rows [plain_row $trim trim_span "Trim half range" "100 (I63 - I0) / (I63 + I0)"]
 
-    set code [summary $top trim_code]
-    require_unit $code ""
+    require_unit [summary $top trim_code] ""
     lappend rows [derived_row $top trim_code "Trim step at the chosen code" \
         "derived as 100 / ($trim_base + code)" % "expr {100.0 / ($trim_base + \$value)}"]
 
-    set top_source [source $top]
-    lappend rows [model_row $top model "Model agreement" "model output current against the transistors, 0 to 70 C" % "model against $top_source"]
-    lappend rows [model_row $top model_tc "Model box drift" "the model's own box drift over 0 to 70 C" ppm/C model]
+    lappend rows [model_row $top model "Model agreement" "model output current against the transistors, 0 to 70 C" "model against [source $top]"]
+    lappend rows [model_row $top model_tc "Model box drift" "the model's own box drift over 0 to 70 C" model]
 
     foreach cell $cells {
         lassign [area $root $cell] value run
@@ -715,29 +661,40 @@ proc tables::typical_text {summary} {
     return ""
 }
 
-proc tables::worst_text {summary} {
+# The worst value is the run's figure spec.ROW, placed at the first line of
+# values.csv that holds it
+proc tables::worst_text {run summary} {
     if {![dict get $summary measured]} {
         return "not measured"
     }
     if {[dict get $summary kind] eq "single" && [dict exists $summary typ]} {
         return "typical only"
     }
-    set entry [dict get $summary entry]
-    return "[with_unit [number [dict get $summary worst]] [dict get $summary unit]] at [dict get $entry where]"
+    set name [dict get $summary name]
+    set worst [figure $run spec.$name]
+    foreach line [dict get $summary lines] {
+        lassign $line where value
+        if {$value == $worst} {
+            return "[with_unit [number $value] [dict get $summary unit]] at $where"
+        }
+    }
+    error "figure spec.$name of run [dict get $run name] is in no line of values.csv"
 }
 
 proc tables::md_rows {run {label ""}} {
     set lines {}
-    foreach name [dict get $run order] {
+    dict for {name row} [dict get $run rows] {
         set summary [summary $run $name]
-        set entry [dict get $summary entry]
         set tag $name
         if {$label ne ""} {
             set tag "$name, $label"
         }
-        set cells [list "[dict get $entry row] ($tag)" \
-            [limit_text [dict get $entry limit] [dict get $summary unit]] \
-            [typical_text $summary] [worst_text $summary] [dict get $entry status]]
+        set status "not measured"
+        if {[dict get $summary measured]} {
+            set status [status $run $name]
+        }
+        set cells [list "[dict get $row about] ($tag)" [limit_text $row] \
+            [typical_text $summary] [worst_text $run $summary] $status]
         lappend lines "| [join [lmap cell $cells {md_escape $cell}] { | }] |"
     }
     return $lines
@@ -855,8 +812,12 @@ proc tables::update_text {text root path} {
 
 # Every file is rebuilt before any is written, so a failure leaves all of them as they were
 proc tables::main {arguments} {
+    variable project
+    if {[lindex $arguments 0] eq "-project"} {
+        set arguments [lassign $arguments -> project]
+    }
     if {[llength $arguments] < 2} {
-        error "usage: tables.tcl RUN_ROOT FILE..."
+        error "usage: tables.tcl ?-project DIR? RUN_ROOT FILE..."
     }
     set files [lassign $arguments root]
     set updated {}

@@ -5,6 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts tables.tcl]
 source $script
 set cases [file join $here cases]
+set project [file join $cases tables_project]
+set tables::project $project
 
 # The generated sentence carries each report's date, so the copies get a fixed one
 set scratch [file join [temporaryDirectory] tables_[pid]]
@@ -32,6 +34,11 @@ proc spread {parameter} {
     lrange [electrical $parameter] 2 4
 }
 
+proc top_run {} {
+    global runs
+    tables::run $runs fantail_bias
+}
+
 proc copy_case {name} {
     global cases scratch
     set path [file join $scratch $name]
@@ -46,6 +53,13 @@ proc read_file {path} {
     return $text
 }
 
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc block_lines {text name} {
     set lines [split $text \n]
     set first [lsearch -regexp $lines "generated: $name"]
@@ -53,50 +67,141 @@ proc block_lines {text name} {
     lrange $lines $first $last
 }
 
+proc update_doc {text} {
+    global runs
+    tables::update_text $text $runs doc.md
+}
+
 # Numbers
 test number-format {three significant figures, integers whole, no exponents} -body {
     lmap value {0.0 34.0 1.42376 0.00776121 9036.3 9.996 -2.5 302.85} {tables::number $value}
 } -result {0 34 1.42 0.00776 9036 10.0 -2.50 303}
 
+# Configuration
+test toml-project {every configuration of the project reads, each row with a figure and a limit} -body {
+    set tables::project [file join $here ..]
+    set faults {}
+    foreach path [glob [file join $here .. signoff *.toml]] {
+        tables::read_toml $path
+    }
+    foreach path [glob -tails -directory [file join $here .. signoff] *.toml] {
+        if {[string match *.limits.toml $path]} {
+            continue
+        }
+        dict for {name row} [tables::config [file rootname $path]] {
+            if {![dict exists $row figure] || [catch {tables::limit_text $row}]} {
+                lappend faults $name
+            }
+        }
+    }
+    set rows [tables::config fantail_bias]
+    list $faults [lindex [dict keys $rows] 0] [tables::limit_text [dict get $rows core_current]] \
+        [dict get $rows tc_stretch stretch] [dict get $rows accuracy about]
+} -cleanup {
+    set tables::project $project
+} -result {{} function_typ {at least 37 nA, at most 78 nA} true {Worst output error from 250 nA after trim, 1.08 to 1.32 V and 0 to 70 C, excluding mismatch}}
+
+test toml-values {strings, numbers, booleans and comments, arrays as written} -body {
+    set path [write_file [file join $scratch values.toml] [join {
+        {# heading}
+        {top = "a \"quoted\" word, a \\ and # no comment"}
+        {}
+        {[library]}
+        {cells = ["fb_core", "fb_trim",]  # two}
+        {[[spec]]}
+        {min = -1.5e-3}
+        {stretch = true}
+        {empty = []}
+    } \n]]
+    tables::read_toml $path
+} -result {{{} {top {a "quoted" word, a \ and # no comment}}} {{[library]} {cells {["fb_core", "fb_trim",]}}} {{[[spec]]} {min -1.5e-3 stretch true empty {[]}}}}
+
+test toml-unreadable {a line that the reader does not know fails} -body {
+    set path [file join $scratch bad.toml]
+    lmap line {{cells = [} {at = {temp = }} {name = "open} {max = 5 nA} {max = 1_000} {a.b = 1} {[[spec]} {[spec]]} {cells = ["a" "b"]} {stretch = yes}} {
+        write_file $path "\[\[spec\]\]\n$line\n"
+        catch {tables::read_toml $path} message
+        expr {$message eq "$path line 2 cannot be read: $line"}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test config-order {the included rows first, a missing about falls back to the name} -body {
+    set rows [tables::config fantail_bias]
+    file mkdir [file join $scratch signoff]
+    write_file [file join $scratch signoff bare.toml] "\[\[spec\]\]\nname = \"bare\"\nmax = 1\n"
+    set tables::project $scratch
+    list [lindex [dict keys $rows] 0] [lindex [dict keys $rows] end] [dict size $rows] \
+        [dict get [tables::config bare] bare about]
+} -cleanup {
+    set tables::project $project
+} -result {function model_tc 22 bare}
+
+test config-missing {a run whose configuration is missing fails} -body {
+    file copy [file join $runs fb_tree] [file join $scratch unconfigured]
+    tables::run $scratch unconfigured
+} -returnCodes error -match glob -result {no file */signoff/unconfigured.toml}
+
 # Reading the run files
 test values-quoted {a quoted place keeps its comma} -body {
     dict get [tables::read_values [file join $runs fantail_bias spec values.csv]] mismatch
-} -result {{{typ_1p20V_27C, mean of 3 samples} 0.8 %}}
+} -result {{{typ_1p20V_27C, mean of 3 samples} 0.8}}
 
 test values-missing {a run with no values.csv fails} -body {
-    tables::run [file join $cases tables_bad] no_values
-} -returnCodes error -match glob -result {no file */no_values/spec/values.csv}
+    set root [file join $scratch no_values]
+    file mkdir $root
+    file copy [file join $runs fb_trim] $root
+    file delete [file join $root fb_trim spec values.csv]
+    tables::run $root fb_trim
+} -returnCodes error -match glob -result {no file */fb_trim/spec/values.csv}
 
 test values-garbled {a short line of values.csv fails} -body {
-    tables::run [file join $cases tables_bad] garbled
-} -returnCodes error -match glob -result {*values.csv line 3 is garbled: 4 fields, not 5}
+    tables::read_values [file join $cases tables_garbled.csv]
+} -returnCodes error -match glob -result {*tables_garbled.csv line 3 is garbled: 4 fields, not 5}
 
 test values-not-number {a value that is no number fails} -body {
-    tables::run [file join $cases tables_bad] garbled_value
-} -returnCodes error -match glob -result {*values.csv line 3 is garbled: 'thirty-seven' is not a number}
-
-test table-garbled {a table.md line with a cell missing fails} -body {
-    tables::run [file join $cases tables_bad] garbled_table
-} -returnCodes error -match glob -result {*table.md line 3 is garbled: 7 cells, not 8}
-
-test table-short {a table.md with a row fewer than values.csv fails} -body {
-    tables::run [file join $cases tables_bad] short_table
-} -returnCodes error -match glob -result {*table.md has 1 rows, values.csv and report.json name 2}
-
-test table-out-of-step {table.md lines in another order than values.csv fail} -body {
-    tables::run [file join $cases tables_bad] out_of_step
-} -returnCodes error -match glob -result {*against row trim_span of values.csv: least is 0.0002 in table.md*}
-
-test pairing-not-measured {the not-measured line takes its name from report.json} -body {
-    set run [tables::run $runs fantail_bias]
-    list [lindex [dict get $run order] 13] [dict get $run rows model lines]
-} -result {model {}}
+    tables::read_values [file join $cases tables_garbled_value.csv]
+} -returnCodes error -match glob -result {*tables_garbled_value.csv line 3 is garbled: 'thirty-seven' is not a number}
 
 test place-unknown {a place that is no corner fails} -body {
-    set run [dict create name fantail_bias rows [dict create tc [dict create unit ppm/C where typ_1p20V_85C \
-        lines {{typ_1p20V_85C 100.0 ppm/C}}]]]
+    set run [dict create name fantail_bias rows [dict create tc {name tc unit ppm/C}] \
+        values [dict create tc {{typ_1p20V_85C 100.0}}]]
     tables::summary $run tc
 } -returnCodes error -result {row tc of run fantail_bias: unknown place 'typ_1p20V_85C'}
+
+test row-not-configured {a row that the configuration lacks fails} -body {
+    set run [top_run]
+    dict unset run rows accuracy
+    tables::plain_row $run accuracy "Systematic error after trim" ""
+} -returnCodes error -result {signoff/fantail_bias.toml has no row accuracy}
+
+# Status and worst value
+test status-items {met and missed from the items, a stretch row from its note} -body {
+    set run [top_run]
+    lmap name {accuracy tc_mismatch tc_stretch} {tables::status $run $name}
+} -result {met missed {met (stretch)}}
+
+test status-missing {a measured row with no item, or a stretch row with no note, fails} -body {
+    set run [top_run]
+    dict unset run items accuracy
+    dict set run notes {"stretch row tc, met: 1" "stretch row tc_stretchy, met: 1"}
+    dict set run items tc error
+    lmap name {accuracy tc_stretch tc} {catch {tables::status $run $name} message; set message}
+} -result {{report.json of run fantail_bias has no item accuracy} {report.json of run fantail_bias has no note on the stretch row tc_stretch} {report.json of run fantail_bias gives the item tc the status 'error'}}
+
+test worst-place {the worst figure at the first line that holds it} -body {
+    set run [top_run]
+    lmap name {startup_fast_live startup_slow_live startup_slow tc_mismatch} {
+        tables::worst_text $run [tables::summary $run $name]
+    }
+} -result {{230 nA at slow_1p08V_0C} {228 nA at fast_1p32V_70C} {0 us at typ_1p20V_27C} {600 ppm/C at typ_1p20V_27C sample 3}}
+
+test worst-figure-missing {a worst figure missing by name, or held by no line, fails} -body {
+    set missing [top_run]
+    dict unset missing figures spec.accuracy
+    set moved [top_run]
+    dict set moved figures spec.tc 301.0
+    list [catch {tables::md_rows $missing} first] $first [catch {tables::md_rows $moved} second] $second
+} -result {1 {run fantail_bias has no figure spec.accuracy} 1 {figure spec.tc of run fantail_bias is in no line of values.csv}}
 
 # Electrical characteristics
 test typ-min-max {Typ from typical, Min and Max from other corners, in both orders} -body {
@@ -157,15 +262,21 @@ test area-missing {a missing area figure fails} -body {
 } -returnCodes error -result {run fantail_bias has no figure fb_core.area_um2}
 
 # Markdown tables
-test results-rows {every table.md line, with the not-measured row spelled out} -body {
+test results-rows {every row of the configuration, one that no run measured among them} -body {
     set lines [tables::results_block $runs]
     list [llength [lsearch -all $lines "| *"]] \
-        [lsearch -inline $lines "*(model)*"] \
+        [lsearch -inline $lines "*(loop_phase_margin)*"] \
         [lsearch -inline $lines "*(accuracy)*"] \
+        [lsearch -inline $lines "*(tc_stretch)*"] \
+        [lsearch -inline $lines "*(trim_code)*"] \
+        [lsearch -inline $lines "*(common_sigma)*"] \
         [lsearch -inline $lines "*(tc_mismatch)*"]
-} -result [list 21 \
-    "| Model against transistors (model) | at most 2% | not measured | not measured | not measured |" \
+} -result [list 23 \
+    "| Smallest phase margin, a row that no run has measured yet (loop_phase_margin) | at least 45 deg | not measured | not measured | not measured |" \
     "| Output error after trim (accuracy) | at most 5% | 1.50% | 3.20% at slow_1p08V_0C | met |" \
+    "| Temperature coefficient at typical, stretch (tc_stretch) | at most 180 ppm/C | 100 ppm/C | typical only | met (stretch) |" \
+    "| Trim code chosen (trim_code) | at least 2, at most 61 | 32 | 36 at slow_1p08V_0C | met |" \
+    "| Common sigma over mean (common_sigma) | at most 0.03 | 0.0250 | typical only | met |" \
     "| Temperature coefficient over samples (tc_mismatch) | at most 400 ppm/C | 300 ppm/C (mean of 3 samples) | 600 ppm/C at typ_1p20V_27C sample 3 | missed |"]
 
 test results-sentence {the run named with its date and version} -body {
@@ -181,13 +292,38 @@ test cells-rows {the cell runs' own rows and the areas} -body {
     "| Tree compliance (tree_compliance, signoff/fb_tree.toml) | at most 2% |  | 0.690% at slow_1p08V_0C | met |" \
     "The drawn cells take 9036 um^2 (fb_core), 303 um^2 (fb_startup), 1147 um^2 (fb_cascode_bias), 14152 um^2 (fb_trim) and 11467 um^2 (fb_tree), as measured by signoff run signoff/fantail_bias.toml, 2026-01-02 03:04 UTC, signoff 0.0t."]
 
+# Markers
+test marker-missing {a file with no markers fails} -body {
+    update_doc "# Block\n\nNo generated table in here.\n"
+} -returnCodes error -result {doc.md has no generated: markers}
+
+test marker-unknown {an unknown block name fails} -body {
+    update_doc "<!-- generated: results -->\n<!-- end generated: results -->\n<!-- generated: noise -->\n<!-- end generated: noise -->\n"
+} -returnCodes error -result {doc.md line 3: unknown marker name 'noise'}
+
+test marker-unpaired {a begin marker with no end fails} -body {
+    update_doc ".. generated: electrical\n\nText with no end marker.\n"
+} -returnCodes error -result {doc.md: begin marker 'electrical' has no end marker}
+
+test marker-end-alone {an end marker with no begin fails} -body {
+    update_doc "Text\n<!-- end generated: cells -->\n"
+} -returnCodes error -result {doc.md line 2: end marker 'cells' with no begin marker}
+
+test marker-garbled {a marker out of form fails} -body {
+    update_doc "<!-- generated: results-->\n<!-- end generated: results -->\n"
+} -returnCodes error -result {doc.md line 1: malformed marker '<!-- generated: results-->'}
+
+test marker-syntax {the electrical table in a Markdown marker fails} -body {
+    update_doc "# Block\n\n<!-- generated: electrical -->\n<!-- end generated: electrical -->\n"
+} -returnCodes error -result {doc.md line 3: the electrical block is rst, not md}
+
 # Whole files through the command line
 test update-files {blocks replaced, text around them kept, a second pass changes nothing} -body {
     set datasheet [copy_case tables_datasheet.rst]
     set readme [copy_case tables_readme.md]
-    exec tclsh $script $runs $datasheet $readme
+    exec tclsh $script -project $project $runs $datasheet $readme
     set first [list [read_file $datasheet] [read_file $readme]]
-    exec tclsh $script $runs $datasheet $readme
+    exec tclsh $script -project $project $runs $datasheet $readme
     set second [list [read_file $datasheet] [read_file $readme]]
     lassign $first rst md
     list [expr {$first eq $second}] \
@@ -199,37 +335,22 @@ test update-files {blocks replaced, text around them kept, a second pass changes
 
 test update-model-row {the model drift row in the written datasheet} -body {
     set datasheet [copy_case tables_datasheet.rst]
-    exec tclsh $script $runs $datasheet
+    exec tclsh $script -project $project $runs $datasheet
     set lines [block_lines [read_file $datasheet] electrical]
     set at [lsearch $lines "   * - Model box drift"]
     lrange $lines $at [expr {$at + 6}]
 } -result {{   * - Model box drift} {     - the model's own box drift over 0 to 70 C} {     -} {     - not measured} {     -} {     - ppm/C} {     - model}}
 
-test marker-missing {a file with no markers fails} -body {
-    exec tclsh $script $runs [copy_case tables_no_marker.md]
-} -returnCodes error -match glob -result {*tables_no_marker.md has no generated: markers*}
-
-test marker-unknown {an unknown block name fails} -body {
-    exec tclsh $script $runs [copy_case tables_unknown_marker.md]
-} -returnCodes error -match glob -result {*line 6: unknown marker name 'noise'*}
-
-test marker-unpaired {a begin marker with no end fails} -body {
-    exec tclsh $script $runs [copy_case tables_unpaired_marker.rst]
-} -returnCodes error -match glob -result {*begin marker 'electrical' has no end marker*}
-
-test marker-syntax {the electrical table in a Markdown marker fails} -body {
-    exec tclsh $script $runs [copy_case tables_wrong_syntax.md]
-} -returnCodes error -match glob -result {*line 3: the electrical block is rst, not md*}
-
 test marker-nothing-written {a failure in one file leaves every file as it was} -body {
     set readme [copy_case tables_readme.md]
     set before [read_file $readme]
-    catch {exec tclsh $script $runs $readme [copy_case tables_no_marker.md]}
-    expr {[read_file $readme] eq $before}
-} -result 1
+    set bad [write_file [file join $scratch no_marker.md] "No generated table in here.\n"]
+    catch {exec tclsh $script -project $project $runs $readme $bad} message
+    list [expr {[read_file $readme] eq $before}] [string match "*no_marker.md has no generated: markers*" $message]
+} -result {1 1}
 
 test run-root-missing {a run root with no runs fails} -body {
-    exec tclsh $script [file join $scratch nowhere] [copy_case tables_readme.md]
+    exec tclsh $script -project $project [file join $scratch nowhere] [copy_case tables_readme.md]
 } -returnCodes error -match glob -result {*no run folder*fantail_bias*}
 
 file delete -force $scratch

@@ -1,3 +1,0 @@
-# Block
-
-No generated table in here.

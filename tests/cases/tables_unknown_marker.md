@@ -1,7 +1,0 @@
-# Block
-
-<!-- generated: results -->
-<!-- end generated: results -->
-
-<!-- generated: noise -->
-<!-- end generated: noise -->

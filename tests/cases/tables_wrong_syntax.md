@@ -1,4 +1,0 @@
-# Block
-
-<!-- generated: electrical -->
-<!-- end generated: electrical -->

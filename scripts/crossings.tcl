@@ -3,7 +3,7 @@
 
 set config signoff/crossings/crossings.toml
 
-# bench, corner, --at, what it shows
+# bench, corner, --at points, what it shows
 set runs {
     {core fast_1p32V_70C vdd=1.08 "fast and hot at 1.08 V"}
     {core slow_1p08V_0C vdd=1.32 "slow and cold at 1.32 V"}
@@ -19,6 +19,19 @@ set runs {
     {tree slow_1p08V_0C vdd=1.32 "slow and cold at 1.32 V"}
     {enable fast_1p32V_70C vdd=1.08 "en low, then high, fast and hot at 1.08 V"}
     {enable slow_1p08V_0C {} "en low, then high, slow and cold at 1.08 V"}
+    {enable typ_1p20V_27C {temp=70 vdd=1.08} "en low, then high, typical, hot at 1.08 V"}
+    {enable slow_1p08V_0C temp=70 "en low, then high, slow and hot at 1.08 V"}
+    {enable fast_1p32V_70C temp=0 "en low, then high, fast and cold at 1.32 V"}
+    {startup_fast typ_1p20V_27C {temp=70 vdd=1.08} "10 us ramp, typical, hot at 1.08 V"}
+    {startup_fast slow_1p08V_0C temp=70 "10 us ramp, slow and hot at 1.08 V"}
+    {startup_fast fast_1p32V_70C temp=0 "10 us ramp, fast and cold at 1.32 V"}
+    {startup_fast fast_1p32V_70C {temp=0 vdd=1.08} "10 us ramp, fast and cold at 1.08 V"}
+    {startup_slow typ_1p20V_27C {temp=70 vdd=1.08} "1 ms ramp, typical, hot at 1.08 V"}
+    {startup_slow slow_1p08V_0C temp=70 "1 ms ramp, slow and hot at 1.08 V"}
+    {startup_slow fast_1p32V_70C {temp=0 vdd=1.08} "1 ms ramp, fast and cold at 1.08 V"}
+    {startup_slow fast_1p32V_70C vdd=1.08 "1 ms ramp, fast and hot at 1.08 V"}
+    {supply_dip slow_1p08V_0C {} "dip to 0.3 V for 20 us, slow and cold"}
+    {supply_dip fast_1p32V_70C {} "dip to 0.3 V for 20 us, fast and hot"}
 }
 
 # figure, and the limit it is judged against
@@ -31,12 +44,19 @@ set limits {
     enable.off_max_na {max 1}
     enable.on_settle_us {max 100}
     enable.final_na {min 125}
+    startup_fast.settle_us {max 100}
+    startup_fast.final_na {min 125}
+    startup_fast.idle_na {max 5}
+    startup_slow.settle_us {max 100}
+    startup_slow.final_na {min 125}
+    startup_slow.idle_na {max 5}
+    supply_dip.final_na {min 125}
 }
 
 # Figures of one run, from the line "BENCH CORNER...: name=value, ..."
 proc run_bench {config bench corner at} {
     set command [list signoff sim $config $bench --corner $corner]
-    if {$at ne ""} {lappend command --at $at}
+    foreach point $at {lappend command --at $point}
     set status [catch {exec {*}$command 2>@1} log]
     set figures {}
     foreach line [split $log \n] {

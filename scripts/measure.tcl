@@ -84,6 +84,22 @@ proc bench_startup {folder ramp_end} {
     }
 }
 
+# A supply dip to 0.3 V from 200 to 240 us: settling after the supply is back
+proc bench_supply_dip {folder} {
+    global outputs live_min
+    set table [fb::read_table [file join $folder supply_dip.dat]]
+    set times [fb::column $table time]
+    set waves [lmap name $outputs {fb::column $table [current $name]}]
+    set finals [final_values $table [currents $outputs]]
+    fb::figure final_na [expr {[lindex [fb::min_max $finals] 0] * 1e9}]
+    set settle [fb::settle_us $times $waves 240e-6 1.0 $live_min]
+    if {$settle ne ""} {
+        fb::figure settle_us $settle
+    } else {
+        puts "no settling time after the dip: an output ends below [expr {$live_min * 1e9}] nA"
+    }
+}
+
 # The core alone: its itrim copy (50 nA) from a 10 us ramp, live above 27 nA
 proc bench_startup_core {folder} {
     set table [fb::read_table [file join $folder startup_core.dat]]
@@ -254,6 +270,7 @@ switch -- $bench {
     startup_slow {bench_startup $folder 1e-3}
     startup_core {bench_startup_core $folder}
     enable {bench_enable $folder}
+    supply_dip {bench_supply_dip $folder}
     temperature {bench_temperature $folder}
     line {bench_line $folder}
     compliance {bench_compliance $folder}

@@ -4,8 +4,11 @@
 
 .param ramp=10u code=32 en_on=1 en_rise=1
 
-* supply, and the load supply that follows it
-vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* supply, and the load supply that follows it. The dip at dip_at (1 s,
+* after every run, unless a bench moves it) falls to dip_v in 10 us, stays
+* 20 us and recovers in 10 us.
+.param dip_at=1 dip_v=0
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {dip_at} {vdd} {dip_at+10u} {dip_v} {dip_at+30u} {dip_v} {dip_at+40u} {vdd})
 rsupply supply vdd 1
 eload load_supply 0 supply 0 1
 rload load_supply vload 1

@@ -272,6 +272,60 @@ test bench-enable {leakage before en rises, settling after} -body {
         [regexp -line {^on_settle_us = 20\.?0*$} $out]
 } -result {1 1 1}
 
+test bench-startup-idle {the start-up's supply current from the last row, once the block settles} -body {
+    set folder [file join $scratch startup_idle]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 10e-6 40e-6 70e-6 410e-6} i {0 10e-9 240e-9 250.1e-9 250e-9} idle {0 80e-9 30e-9 1e-9 3.5e-9} {
+        set row [list $t 1.2]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row $i}
+        lappend rows [concat $row $idle]
+    }
+    write_table [file join $folder startup.dat] [concat time v(vdd) $current_names i(vm_startup)] $rows
+    set out [exec tclsh $measure startup_fast $folder]
+    list [regexp -line {^settle_us = 30\.?0*$} $out] [regexp -line {^idle_na = 3\.50*$} $out]
+} -result {1 1}
+
+test bench-startup-idle-missing {a table without the start-up's current fails} -body {
+    set folder [file join $scratch startup_no_idle]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 10e-6 40e-6 410e-6} i {0 10e-9 250e-9 250e-9} {
+        set row [list $t 1.2]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row $i}
+        lappend rows $row
+    }
+    write_table [file join $folder startup.dat] [concat time v(vdd) $current_names] $rows
+    exec tclsh $measure startup_fast $folder
+} -returnCodes error -match glob -result {*i(vm_startup)*}
+
+test bench-supply-dip {settling is counted from the end of the dip at 240 us} -body {
+    set folder [file join $scratch supply_dip]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 10e-6 200e-6 220e-6 240e-6 260e-6 300e-6 450e-6} i {0 250e-9 250e-9 20e-9 60e-9 240e-9 249.9e-9 250e-9} {
+        set row [list $t 1.2]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row $i}
+        lappend rows $row
+    }
+    write_table [file join $folder supply_dip.dat] [concat time v(vdd) $current_names] $rows
+    set out [exec tclsh $measure supply_dip $folder]
+    list [regexp -line {^settle_us = 20\.?0*$} $out] [regexp -line {^final_na = 250} $out]
+} -result {1 1}
+
+test bench-supply-dip-dead {a block that stays dead after the dip gives no settling time} -body {
+    set folder [file join $scratch supply_dip_dead]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 10e-6 200e-6 240e-6 450e-6} i {0 250e-9 250e-9 0 0.1e-9} {
+        set row [list $t 1.2]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row $i}
+        lappend rows $row
+    }
+    write_table [file join $folder supply_dip.dat] [concat time v(vdd) $current_names] $rows
+    exec tclsh $measure supply_dip $folder
+} -match glob -result {*no settling time after the dip*}
+
 test bench-missing {a missing table fails the bench} -body {
     exec tclsh $measure line [file join $scratch nowhere]
 } -returnCodes error -match glob -result {*no data file*}

@@ -100,6 +100,65 @@ Two further attempts were tried on the extracted netlist of the present cells, w
 
 Neither is kept. The injector's strength is shared by both kinds of start, and the restart would need a start-up that stops injecting as vgp nears its final value, which is a change of mechanism.
 
+That change is now in (see the next two entries). The start-up injects through a long limiter, and it stops once a copy of the core current has charged a capacitor. The ``enable`` bench settles in 58 us at fast_1p32V_70C and 51 us at typical, 70 C and 1.08 V (``signoff sim`` of 2026-12-23 01:18 UTC).
+
+Slow core settling mode
+-----------------------
+
+After the start-up let go, V_GR crept to its final value with a time constant of 20 to 25 us at every corner, so the supply-ramp start took 87 us at typical and 113 us at typical, 70 C and 1.08 V. vgr is the slow node. It carried MR (0.5/86) and MN3/MN4 (0.5/142 each), 185 um^2 of gate, charged by one PMOS copy of I_C, and the core's own positive loop cancels most of its conductance: the ``loop`` bench reads a loop gain of 0.72 at the operating point at typical (slope of the returned against the forced current at the crossing), so the mode decays 3.6 times slower than the node alone.
+
+The vgr branch now runs at 2 I_C. MP3 has four 1/20 halves and its cascode MC3 is 4/1, and MN3/MN4 are 0.5/71, so the self-cascode keeps its overdrive at twice the current with half the gate area. MR went from 0.5/86 to 0.5/88 to set the drift. With the old start-up this alone brought the ramp start to 42 us at typical and 55 us at typical, 70 C and 1.08 V, in trial runs of the whole block on the extracted cells with the devices edited in the netlist. It also moved the drift toward the 200 ppm/C target (next entry but one).
+
+The start-up's sense branch never switched off
+----------------------------------------------
+
+The old start-up pulled its node S up with MSP (0.15/40, gate on vss) and held it low with the sense device MSS once V_GR was live, so MSP's current flowed for as long as the core ran: 143 nA at typical, 96 nA at slow and 183 nA at fast, 16% of the own power at typical.
+
+The new start-up has no sense branch. A PMOS copy MCP (1/20, half of I_C) charges node cs, which carries a 12 um x 12 um cap_cmim CS to vss. A NOR of cs and enb drives the injectors' gates (S), so the injection stops once cs passes the NOR's threshold, and S is also low while en is low. Once cs has reached vdd, MCP has no drain-source voltage and carries nothing. The injection runs through a long NMOS limiter MSL (0.15/120) whose gate is S, so no gate of any size sits at vdd after start-up. en low empties cs through two minimum NMOS in series, and the disable PMOS MDP holds vgp at vdd as before. In the ``startup_fast`` bench the start-up draws 0.02 nA at typical and 0.05 nA at typical, 70 C and 1.08 V (``signoff sim`` of 2026-12-23 01:18 UTC, row startup_idle).
+
+Start-up trials that were not kept
+----------------------------------
+
+These were trial runs of the whole block on the extracted cells, with the start-up or core devices edited in the netlist and nothing drawn:
+
+- A latch (S set by the MIM kick or by en low, reset by MSS on V_GR, with MSP gated from the latch's other node) removes the standing current, but on a 10 us ramp at fast_1p32V_70C it came up in its wrong state: MSS leaked more than the kick lifted S, so no injection ran and the core took 230 us to start on its own leakage. Its inverter and a 0.15/20 keeper also drew 25 nA at that corner.
+- The copy-and-capacitor start-up with the old enable switch MSE (1/0.5) in the injector path overshot on restart: V_GR went to 1.2 V and the outputs to 1.7 uA at fast_1p32V_70C, and the restart took 104 us. A long MSE limited the current, but MSE's gate then sat at vdd for good (a review measured 43 nA of gate current from en at ff and 70 C for 0.15/40), so the limiter moved into the injector path with its gate on S.
+- MN1/MN2 built of 5/16 units two in series and two in parallel (four times the gate area on vgn) gave 96 and 186 ppm/C at ss and ff, but vgn became the slow node and the settling time scattered between 21 and 122 us over small changes of the start-up's sizes, and one run stopped on a time step too small at en rise. It is not drawn.
+- With the limiter at 0.15/80 the typical ramp run stopped on a time step too small at 3.6 us. 0.15/120 runs at every corner and crossing tried.
+
+The start-up's design target of 60 us is missed at some points. Over the limiter length and the size of CS, the hot points want a longer injection and the typical and cold ones a shorter one: with CS at 12 um the worst of eight points was 66 us (0.15/120), with CS at 10 um 80 us at typical, 70 C and 1.08 V. What remains after the release is the core's own slow mode from a V_GR that overshoots by about 0.08 V.
+
+Drift of the nominal die at each corner
+---------------------------------------
+
+The box drift of the outputs and the signed slope of a line through 0 and 70 C (sinks at code 32, trial runs of the whole block on the extracted cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt box / slope
+     - ss box / slope
+     - ff box / slope
+   * - before (MP3 one unit, MN3/MN4 0.5/142, MR 0.5/86)
+     - 111 / +83
+     - 371 / +371
+     - 315 / -198
+   * - vgr branch at 2 I_C, MN3/MN4 0.5/71, MR 0.5/86
+     - 118 / -53
+     - 114 / +52
+     - 246 / -123
+   * - the same with MR 0.5/88 (drawn)
+     - 91 / -9
+     - 124 / +72
+     - 197 / -32
+   * - the same with MR 0.5/90
+     - 69 / +34
+     - 135 / +90
+     - 198 / +59
+
+The slow corner rises with temperature and the fast one falls, and the fast corner is bowed (251.7, 249.2 and 251.2 nA at 0, 35 and 70 C for MR 0.5/88), so its box figure stays near 200 ppm/C whatever the slope. The corner libraries scale the width and length terms of mobility and threshold, and a longer MR (lower current) tilts every corner up, the fast one most. The drawn sizing holds all three corners at or under the 200 ppm/C target in these runs. The drawn core alone reads 96 to 212 ppm/C in ``signoff run signoff/fb_core.toml`` (2026-12-23 01:02 UTC, row core_tc), with its 212 ppm/C at fast_1p32V_70C.
+
 Mismatch of the core pair
 -------------------------
 

@@ -215,7 +215,7 @@ track [dict get $ptrack_y k] $inner(k)
 
 # Master loop: MNCM under tn, the follower MNF from tn down to vgnm, and its
 # load MNFB beside MNEG, the enable pull-down
-place sg13_lv_nmos MNFB 172.0 6.0 3.5 11
+place sg13_lv_nmos MNFB 172.0 6.0 2.4 11
 place sg13_lv_nmos MNEG 172.5 2.9 0.3 10
 place sg13_lv_nmos MNF 182.0 21.0 0.3 40
 lappend vgnm [pad MNFB d] [pad MNEG d] [pad MNF s]
@@ -228,6 +228,19 @@ track $tn_y [list [pad MNC5 d] [pad MPC6 d] [pad MNF gt]]
 drop [pad MNF d] $vdd_low
 via [lindex [pad MNF d] 0] $vdd_low via2
 land [lindex [pad MNF d] 0] $vdd_low
+
+# CF over the master loop's corner: its bottom plate (Metal5) drops to the
+# vgnm track through a tab, and its top plate (TopMetal1) reaches the tn
+# track through a TopVia1 clear of the bottom plate
+place cap_cmim CF 192.0 20.0 18 18
+rect metal5 195.5 9.3 196.5 10.6
+wire metal4 196.0 $vgnm_y 196.0 $vgnm_y
+via 196.0 $vgnm_y via3 via4
+rect metal6 178.7 26.58 184.0 28.22
+rect metal5 178.99 26.89 180.01 27.91
+rect via5 179.19 27.09 179.81 27.71
+wire metal4 179.5 $tn_y 179.5 $tn_y
+via 179.5 $tn_y via3 via4
 
 # vcas generator: MNCR over MNAR, fed by the quarter copy MPR through MPCR
 place sg13_lv_nmos MNCR 172.0 16.0 2.25 4

@@ -216,6 +216,55 @@ proc fb::settle_us {times waves ramp_end tol_pct live_min} {
     return $worst
 }
 
+# Response to a step at t_step, measured against the last value: the step
+# (final less the value at t_step), the overshoot in percent of the step, and
+# the rings, the excursions past the final value that reach ring_pct of the
+# step in the step's direction. The last quarter of the run must stay within
+# settle_pct of the step, so a wave still moving gives no figures.
+proc fb::step_response {times wave t_step {ring_pct 5.0} {settle_pct 2.0}} {
+    if {[llength $wave] != [llength $times] || [llength $times] < 3} {
+        error "waveform and time base differ in length or hold too few points"
+    }
+    set t_end [lindex $times end]
+    if {$t_step <= [lindex $times 0] || $t_step >= $t_end} {
+        error "the step at $t_step s lies outside the run"
+    }
+    set initial [fb::value_at $times $wave $t_step]
+    set final [lindex $wave end]
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        error "the wave does not move"
+    }
+    set settled_from [expr {$t_end - ($t_end - $t_step) / 4.0}]
+    set overshoot 0.0
+    set rings 0
+    set excursion 0.0
+    foreach t $times value $wave {
+        if {$t <= $t_step} {
+            continue
+        }
+        set excess [expr {($value - $final) / $step * 100.0}]
+        if {$t >= $settled_from && abs($excess) > $settle_pct} {
+            error "the wave is still [format %.1f $excess]% of the step from its last value at $t s"
+        }
+        if {$excess > $overshoot} {
+            set overshoot $excess
+        }
+        if {$excess > 0} {
+            set excursion [expr {max($excursion, $excess)}]
+        } else {
+            if {$excursion >= $ring_pct} {
+                incr rings
+            }
+            set excursion 0.0
+        }
+    }
+    if {$excursion >= $ring_pct} {
+        incr rings
+    }
+    return [list $step $overshoot $rings]
+}
+
 # Crossings of the loop gain with unity. A lone crossing going up gives no value.
 proc fb::crossings {gains} {
     set count 0

@@ -262,6 +262,33 @@ proc bench_loop {folder} {
     }
 }
 
+# Sinks after a 2% step of current into the NMOS master's node at 300 us
+proc bench_tree_step {folder} {
+    global sinks live_min
+    set table [fb::read_table [file join $folder tree_step.dat]]
+    set times [fb::column $table time]
+    set t_step 300e-6
+    set worst_overshoot 0.0
+    set most_rings 0
+    set steps {}
+    foreach name $sinks {
+        set wave [lmap value [fb::column $table [current $name]] {expr {abs($value)}}]
+        set before [fb::value_at $times $wave $t_step]
+        if {$before < $live_min} {
+            puts "$name carries [format %.1f [expr {$before * 1e9}]] nA before the step: no step figures"
+            return
+        }
+        lassign [fb::step_response $times $wave $t_step] step overshoot rings
+        lappend steps [expr {$step / $before * 100.0}]
+        set worst_overshoot [expr {max($worst_overshoot, $overshoot)}]
+        set most_rings [expr {max($most_rings, $rings)}]
+    }
+    lassign [fb::min_max $steps] low high
+    fb::figure step_pct $low
+    fb::figure overshoot_pct $worst_overshoot
+    fb::figure rings $most_rings
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_DIR)}]
 switch -- $bench {
@@ -276,6 +303,7 @@ switch -- $bench {
     compliance {bench_compliance $folder}
     mismatch {bench_mismatch $folder}
     loop {bench_loop $folder}
+    tree_step {bench_tree_step $folder}
     default {
         puts stderr "unknown bench '$bench'"
         exit 2

@@ -151,6 +151,60 @@ test crossings-none {no crossing counts zero} -body {
     fb::crossings {0.5 0.6 0.7}
 } -result 0
 
+# Step response of a second-order loop, from 1 to 2 at 10 us (t in us)
+proc second_order {zeta {sign 1.0} {end 200.0}} {
+    set omega [expr {2 * acos(-1) * 0.1}]
+    set times {}
+    set wave {}
+    for {set k 0} {$k <= 20 * $end} {incr k} {
+        set t [expr {$k / 20.0}]
+        set x [expr {max(0.0, $t - 10.0) * $omega}]
+        if {$zeta < 1} {
+            set root [expr {sqrt(1 - $zeta ** 2)}]
+            set y [expr {1 - exp(-$zeta * $x) * (cos($root * $x) + $zeta / $root * sin($root * $x))}]
+        } else {
+            set y [expr {1 - exp(-$x) * (1 + $x)}]
+        }
+        lappend times [expr {$t * 1e-6}]
+        lappend wave [expr {1.0 + $sign * $y}]
+    }
+    return [list $times $wave]
+}
+
+# Peaks at 100 exp(-pi zeta / root) = 44.4% and 44.4% times
+# exp(-2 pi zeta / root) = 8.8%, then 1.7%, below the 5% that counts
+test step-underdamped {overshoot and rings of zeta 0.25, rising and falling} -body {
+    set results {}
+    foreach sign {1.0 -1.0} {
+        lassign [second_order 0.25 $sign] times wave
+        lassign [fb::step_response $times $wave 10e-6] step overshoot rings
+        set expected [expr {100 * exp(-acos(-1) * 0.25 / sqrt(1 - 0.0625))}]
+        lappend results [near $step $sign 1e-6] [expr {abs($overshoot - $expected) < 0.05}] $rings
+    }
+    set results
+} -result {1 1 2 1 1 2}
+
+test step-ring-threshold {a 1% threshold counts the third peak too} -body {
+    lassign [second_order 0.25] times wave
+    lindex [fb::step_response $times $wave 10e-6 1.0] 2
+} -result 3
+
+test step-damped {a critically damped step neither overshoots nor rings} -body {
+    lassign [second_order 1.0] times wave
+    lassign [fb::step_response $times $wave 10e-6] step overshoot rings
+    list [expr {$overshoot < 1e-6}] $rings
+} -result {1 0}
+
+test step-unsettled {a wave still ringing at the end gives no figures} -body {
+    lassign [second_order 0.02 1.0 60.0] times wave
+    fb::step_response $times $wave 10e-6
+} -returnCodes error -match glob -result {the wave is still*}
+
+test step-outside {a step after the end of the run fails} -body {
+    lassign [second_order 0.25] times wave
+    fb::step_response $times $wave 1e-3
+} -returnCodes error -match glob -result {the step at*outside the run}
+
 # Output windows
 test window-edges {a low sink and a high source are both caught} -body {
     llength [fb::outside_window 1.08 {0.6 0.3 0.6 0.6} {0.2 0.2 0.8 0.2}]
@@ -254,6 +308,32 @@ test bench-startup-core-dead {a core that ends below 27 nA gives no settling tim
     write_table [file join $folder startup_core.dat] {time i(vm_itrim)} {{0 0} {1e-4 5e-9} {2e-4 5e-9}}
     exec tclsh $measure startup_core $folder
 } -match glob -result {*no settling time*}
+
+# Sinks at 250 nA stepping to 255 nA at 300 us, the lna one overshooting once to 257.5 nA
+proc tree_step_rows {level} {
+    set rows {}
+    foreach t {0 100e-6 300e-6 301e-6 302e-6 303e-6 320e-6 340e-6 360e-6} {
+        set value [expr {$t <= 300e-6 ? $level : $level * 1.02}]
+        set lna [expr {$t == 302e-6 ? $level * 1.03 : $value}]
+        lappend rows [list $t [expr {-$lna}] [expr {-$value}] [expr {-$value}] [expr {-$value}]]
+    }
+    return $rows
+}
+
+test bench-tree-step {step, worst overshoot and rings of the four sinks} -body {
+    set folder [file join $scratch tree_step]
+    file mkdir $folder
+    write_table [file join $folder tree_step.dat] [concat time [lrange $current_names 0 3]] [tree_step_rows 250e-9]
+    set out [exec tclsh $measure tree_step $folder]
+    list [regexp -line {^step_pct = 2\.?0*$} $out] [regexp -line {^overshoot_pct = 50\.?0*$} $out] [regexp -line {^rings = 1$} $out]
+} -result {1 1 1}
+
+test bench-tree-step-dead {sinks below half of 250 nA give no step figures} -body {
+    set folder [file join $scratch tree_step_dead]
+    file mkdir $folder
+    write_table [file join $folder tree_step.dat] [concat time [lrange $current_names 0 3]] [tree_step_rows 100e-9]
+    exec tclsh $measure tree_step $folder
+} -match glob -result {*no step figures}
 
 test bench-enable {leakage before en rises, settling after} -body {
     set folder [file join $scratch enable]

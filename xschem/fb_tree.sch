@@ -108,7 +108,7 @@ N 1160 -480 1200 -480 {lab=vss}
 C {lab_pin.sym} 1200 -480 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {weak follower, lifts tn clear of
 MNCM's V_DSsat} 1080 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -480 0 0 {name=MNFB l=11u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -480 0 0 {name=MNFB l=11u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 -510 1580 -540 {lab=vgnm}
 C {lab_pin.sym} 1580 -540 0 1 {name=l41 sig_type=std_logic lab=vgnm}
 N 1580 -450 1580 -420 {lab=vss}
@@ -117,8 +117,7 @@ N 1540 -480 1500 -480 {lab=vgnm}
 C {lab_pin.sym} 1500 -480 0 0 {name=l43 sig_type=std_logic lab=vgnm}
 N 1580 -480 1620 -480 {lab=vss}
 C {lab_pin.sym} 1620 -480 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {half a unit, follower current for
-phase margin} 1500 -400 0 0 0.2 0.2 {}
+T {follower bias, 26 nA at typical} 1500 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -480 0 0 {name=MNCR l=4u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2000 -510 2000 -540 {lab=vcas}
 C {lab_pin.sym} 2000 -540 0 1 {name=l45 sig_type=std_logic lab=vcas}
@@ -387,12 +386,19 @@ C {opin.sym} -100 -440 0 0 {name=p9 lab=isrc_lna}
 C {opin.sym} -100 -400 0 0 {name=p10 lab=isrc_mix}
 C {opin.sym} -100 -360 0 0 {name=p11 lab=isrc_vco}
 C {opin.sym} -100 -320 0 0 {name=p12 lab=isrc_bb}
+C {sg13g2_pr/cap_cmim.sym} 3240 -800 0 0 {name=CF model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N 3240 -830 3240 -860 {lab=tn}
+C {lab_pin.sym} 3240 -860 0 1 {name=l145 sig_type=std_logic lab=tn}
+N 3240 -770 3240 -740 {lab=vgnm}
+C {lab_pin.sym} 3240 -740 0 1 {name=l146 sig_type=std_logic lab=vgnm}
+T {0.49 pF across MNF} 3180 -720 0 0 0.2 0.2 {}
 T {fb_tree: 125 nA in at iset, four 250 nA sinks and four 250 nA sources out, en high enables} -100 -1400 0 0 0.3 0.3 {}
 T {Mirror units carry 125 nA: PMOS 8u/10u, NMOS 7u/11u. The PMOS master is a plain diode because a
 cascoded one needs more than its V_SG at ff and 70 C.} -100 -1340 0 0 0.3 0.3 {}
 T {The NMOS master runs at the sinks' V_DS under its own cascode, and the follower MNF closes its loop
-from tn, so the master's gate need not clear a cascode.} -100 -1235 0 0 0.3 0.3 {}
+from tn, so the master's gate need not clear a cascode. CF carries tn past the weak follower onto
+the sinks' gate line at high frequency, which keeps the loop's phase margin above 70 degrees.} -100 -1235 0 0 0.3 0.3 {}
 T {MNCR over MNAR sets vcas from a quarter-unit copy of the trimmed current, so every sink mirror sits
-near 180 mV whatever the corner.} -100 -1130 0 0 0.3 0.3 {}
+near 180 mV whatever the corner.} -100 -1070 0 0 0.3 0.3 {}
 T {en low: MPEI and MPEC pull iset and vcp to vdd, MNEG pulls vgnm to vss, and MPD* lift each sink's
-mirror drain so the sink cascodes cut off.} -100 -1025 0 0 0.3 0.3 {}
+mirror drain so the sink cascodes cut off.} -100 -965 0 0 0.3 0.3 {}

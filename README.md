@@ -132,9 +132,9 @@ On a fresh machine, from the top of a clone:
 | `xschem/` | the five leaf cells (fb_core, fb_startup, fb_cascode_bias, fb_trim, fb_tree), schematic and symbol |
 | `spice/` | `fantail_bias.spice`, the top level, with estimated wire loads between blocks |
 | `tb/` | benches as plain ngspice decks, and the next-stage load |
-| `scripts/` | Tcl measurement, trim search, the model bench, the table generator and printer, and the plot script |
+| `scripts/` | Tcl measurement, trim search, the model bench, the stability bench with its loop-gain procedures, the table generator and printer, and the plot script |
 | `model/` | the real-number model, its testbench, its temperature sweep for the model bench, and the parameter files |
-| `tests/` | tcltest cases (measurement, tables, and the model's testbench run in Icarus), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a start-up schematic slip, MN4 shorted in the core's layout, a trim unit on the wrong drain) |
+| `tests/` | tcltest cases (measurement, loop gain, tables, and the model's testbench run in Icarus), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a start-up schematic slip, MN4 shorted in the core's layout, a trim unit on the wrong drain) |
 | `layout/` | one Magic script for each cell, placing the kit's devices by hand |
 | `signoff/` | the configurations (the whole block and each drawn cell), the locked limits copies, the pending list, and the crossings configuration in `signoff/crossings/` |
 | `doc/` | datasheet and its plots, error budget, design review table, failure notes, layout pictures |

@@ -179,3 +179,18 @@ Trim pins held still in the line bench
 --------------------------------------
 
 The pins deck drove each trim pin from a source whose DC value was the corner's supply times the bit, so a dc sweep of vsupply moved vdd under pins that stayed put. The line bench then read 1.97 %/V at typical and 2.04 %/V at slow. In the block the pins come from logic on vdd, so the deck now makes them (and en) follow the supply, and the ``signoff run signoff/fantail_bias.toml`` of 2026-12-22 22:47 UTC reads 2.91 %/V at typical and 3.34 %/V at slow. That is still inside the 4 %/V row but over the 2 %/V design target of the error budget. The trim bench and the model bench already swept the supply with the pins following it, so the accuracy and model rows did not move.
+
+Gain margin of the core's loop
+------------------------------
+
+The stability bench cuts the core at the gate of its PMOS diode MP2. With the diode gone the core's own positive loop latches, so the cut loop has one pole in the right half plane and its return ratio is about -1.35 at DC. The closed loop is stable, but only 2.5 to 3.2 dB of the diode's gain may be lost before the core latches, against the 10 dB of row loop_gain_margin. The same margin shows as the core's positive loop gain at its live point, 0.71 at typical in the ``loop`` bench (slope of the returned against the forced current at the crossing), which row core_loop only requires to fall through unity once.
+
+The loop gain has a floor. MN2 runs in weak inversion with its body on vss, so its current follows K I exp(-V_X / U_T), and MR carries G_R V_X. Eliminating V_X gives a loop gain T0 = (1 + a g) / (1 + a), where a = V_X / U_T = ln K (2.08 for K = 8) and g is the relative change of MR's conductance for a relative change of the current, through V_GR. Even with g = 0 the loop gain cannot fall below 1 / (1 + ln 8) = 0.325, which is 9.8 dB, and 10 dB needs K above 8.7 with g near zero. Here g is about 0.58, because V_GR follows the current through the self-cascode as MR's overdrive does. With g = 0.5, no K reaches 10 dB.
+
+These were tried (``stability`` and ``loop`` at typ_1p20V_27C, ``signoff sim`` of 2026-12-23):
+
+- The previous core (MP3 one unit, MN3/MN4 0.5/142): 2.46 to 3.23 dB over the three corners, extracted cells (00:50 to 00:53 UTC).
+- The drawn core with the vgr branch at 2 I_C: 2.74, 2.67 and 3.24 dB at tt, ss and ff, extracted cells (01:45 to 01:47 UTC).
+- MN2 at K = 16 on the schematic: loop gain 0.67, 3.45 dB (the ``loop`` bench; the stability bench's transient stopped on a time step too small at 3.9 us). MR shortened to 0.5/60: 0.69, 3.2 dB. MN3/MN4 four times wider to move them toward weak inversion and lower g: V_GR fell to 0.12 V and the core did not start (01:48 to 01:49 UTC).
+
+The row stays in the pending list with its best figure. The core's other margins are wide: 51 to 56 degrees of phase margin and 24 dB of gain margin above its unity-gain frequency.

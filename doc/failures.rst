@@ -193,4 +193,4 @@ These were tried (``stability`` and ``loop`` at typ_1p20V_27C, ``signoff sim`` o
 - The drawn core with the vgr branch at 2 I_C: 2.74, 2.67 and 3.24 dB at tt, ss and ff, extracted cells (01:45 to 01:47 UTC).
 - MN2 at K = 16 on the schematic: loop gain 0.67, 3.45 dB (the ``loop`` bench; the stability bench's transient stopped on a time step too small at 3.9 us). MR shortened to 0.5/60: 0.69, 3.2 dB. MN3/MN4 four times wider to move them toward weak inversion and lower g: V_GR fell to 0.12 V and the core did not start (01:48 to 01:49 UTC).
 
-The row stays in the pending list with its best figure. The core's other margins are wide: 51 to 56 degrees of phase margin and 24 dB of gain margin above its unity-gain frequency.
+The row stays in the pending list with its best figure. The same runs give the core 51 to 56 degrees of phase margin.

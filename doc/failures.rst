@@ -194,3 +194,10 @@ These were tried (``stability`` and ``loop`` at typ_1p20V_27C, ``signoff sim`` o
 - MN2 at K = 16 on the schematic: loop gain 0.67, 3.45 dB (the ``loop`` bench; the stability bench's transient stopped on a time step too small at 3.9 us). MR shortened to 0.5/60: 0.69, 3.2 dB. MN3/MN4 four times wider to move them toward weak inversion and lower g: V_GR fell to 0.12 V and the core did not start (01:48 to 01:49 UTC).
 
 The row stays in the pending list with its best figure. The same runs give the core 51 to 56 degrees of phase margin.
+
+Ringing of the tree's NMOS master loop
+--------------------------------------
+
+The tree's NMOS master runs at the sinks' V_DS under its own cascode, and the weak follower MNF closes its loop from tn to the sinks' gate line vgnm. The stability bench read 26.6 to 27.4 degrees of phase margin at the three corners with unity gain near 330 kHz, and a 2.5 nA step (2%) into tn at typical overshot by 48% and rang three times above 1% of the step on the sinks (bench ``tree_step``, ``signoff sim`` of 2026-12-23 00:53 UTC). vgnm carries the gates of four sinks and the master, and the follower's own current sets the second pole.
+
+A capacitor on tn to vss would need about 4 pF for 60 degrees, and the MOS capacitors tried leaked 0.1 to 28 nA into a 125 nA node. A 0.49 pF cap_cmim (CF, 18 um x 18 um) now sits across the follower from tn to vgnm, so tn reaches the gate line directly at high frequency, and the follower's bias MNFB went from 3.5/11 to 2.4/11 (26 nA at typical). The loop has 72 to 76 degrees at the three corners, and the same step overshoots by 6% and rings once (01:35 UTC). CF lies on Metal5 and TopMetal1 over the existing devices, so the cell did not grow. A smaller MNFB (1.5 um, 14.5 nA) gave 74 to 79 degrees, but it lowered tn and raised the sinks' drift by 2.6 ppm/C at typical and 6.6 ppm/C at slow, so it was not taken.

@@ -7,7 +7,8 @@ vforce vdd vgp 0.3
 set wr_singlescale
 set wr_vecnames
 dc vforce 0.1 0.7 0.002
-* itrim is a full copy of the mirror unit, so it carries the branch current
+* itrim (MP7, 2/21.74) carries 0.92 of the branch current; both sides of the
+* comparison are read on it, so the ratio drops out
 let forced = i(vm_itrim)
 let returned = i(vm_itrim) + i(vforce)
 wrdata loop.dat forced returned

@@ -3,7 +3,7 @@ fantail-bias datasheet
 
 fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it delivers four 250 nA cascoded sinks and four 250 nA cascoded sources, for the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier whose resistor is a long NMOS in triode (MR), driven by the self-cascode MN3/MN4, so the mobility's fall with temperature is balanced by the rise of MR's overdrive as the threshold falls. A 6-bit mirror trims the output to 250 nA at 27 C and 1.2 V, and an enable pin holds the whole block off.
 
-The block is built only of the PDK's transistors (sg13_lv_nmos, sg13_lv_pmos) and one cap_cmim. Its five leaf cells are drawn, and every figure below that says extracted was simulated on the cells' extracted netlists with the estimated wire loads between them.
+The block is built only of the PDK's transistors (sg13_lv_nmos, sg13_lv_pmos) and two cap_cmim, the start-up's timing capacitor and the tree loop's compensation. Its five leaf cells are drawn, and every figure below that says extracted was simulated on the cells' extracted netlists with the estimated wire loads between them.
 
 Block diagram
 -------------
@@ -76,6 +76,13 @@ Trimming
 --------
 
 The code is chosen once at 27 C and 1.2 V: it is the code whose mean output over the eight pins lies nearest to 250 nA. The bench does this by successive approximation followed by a check of the next code up. One step is 1/(56 + code) of the output, 1.79% at code 0 and 1.14% at code 31, so the code leaves at most half a step of error. The code can move the output by 36% either way around mid-span, which covers the spread of I_C over corners and dies with room to spare (rows trim_room_high and trim_room_low). After trim the output drifts only with temperature and supply.
+
+Start-up and enable
+-------------------
+
+The core has a stable state at zero current, so a start-up brings it up. While the supply ramps, or when en rises, the start-up pulls the core's PMOS mirror gate vgp and cascode gate vcpc down through a long limiter (about 150 to 260 nA during a ramp). A copy of half the core current charges a 0.22 pF MIM capacitor, and once that node passes a NOR gate's threshold the injection stops. The capacitor then sits at vdd with no current through the copy, so the start-up draws nothing once the core runs (row startup_idle). en low empties the capacitor and holds vgp at vdd, so the next rise of en starts the core again.
+
+The start-up fires once per ramp or rise of en. A supply dip does not re-arm it unless the dip is deep enough to empty the capacitor, but the core itself rides through dips: in the ``supply_dip`` bench the supply falls to 0.3 V for 20 us and the outputs are back within 1% in under 100 us at every corner (figures in the electrical characteristics' source run, not a row). A core held dead by some other event is restarted by toggling en.
 
 Electrical characteristics
 --------------------------

@@ -2,6 +2,11 @@
 
 .include spice/fantail_bias.spice
 
+* A 1 TOhm shunt from every node to ground (about 1 pA) keeps the start-up's
+* nodes from floating while they are off. Without it the 10 us ramp at
+* typical, 70 C and 1.08 V stopped on a time step too small at 4.6 us.
+.options rshunt=1e12
+
 .param ramp=10u code=32 en_on=1 en_rise=1
 
 * supply, and the load supply that follows it. The dip at dip_at (1 s,

@@ -1,6 +1,6 @@
 # fantail-bias
 
-fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: V_GR near 0.58 V and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up with a MIM kick and an enable pin brings the core up from a ramped supply.
+fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: V_GR near 0.60 V and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up brings the core up from a ramped supply or when en rises: it injects into the core's mirror through a long limiter until a copy of the core current has charged a MIM capacitor, and then draws no current.
 
 Everything is transistors of the kit (sg13_lv_nmos, sg13_lv_pmos and one cap_cmim). The leaf cells are xschem schematics and the top level is hand-written SPICE.
 
@@ -89,6 +89,10 @@ The drawn cells take 9036 um^2 (fb_core), 303 um^2 (fb_startup), 1147 um^2 (fb_c
 <!-- end generated: cells -->
 
 Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending` with its figure and reason. The datasheet is `doc/datasheet.rst`, with its curves drawn by `make plots`. The corner crossings are in `doc/crossings.rst`, the error budget in `doc/error_budget.rst`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+
+## Feedback loops
+
+The block has four loops. The core's positive loop (the beta multiplier itself) has one live crossing, which the `loop` bench shows at every corner (row core_loop). Three local loops close around it: the core's PMOS diode MP2 with its cascode, the trim input's follower MF with its boost device, and the tree's NMOS master MNM with its follower MNF and the feed-forward capacitor CF. The `stability` bench (`scripts/stability.tcl`) cuts each local loop at one gate in a copy of the extracted netlist and measures its loop gain with a double injection that keeps the operating point, after checking that point against a transient of the uncut block. It prints each loop's DC gain, unity-gain frequency, phase margin and gain margin (rows loop_phase_margin and loop_gain_margin). Cut at MP2, the core shows how far its diode holds its positive loop, which is the core loop's gain margin; the failure notes explain why that margin is near 3 dB and not 10 dB.
 
 ## Real-number model
 

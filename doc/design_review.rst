@@ -44,7 +44,7 @@ Plan review
      - medium
      - One cascode over all legs compresses the span with the code.
      - Each leg, the base and the input have their own cascode scaled with the leg.
-     - Runs with the corners: trim_span at fast, hot and 1.08 V, printing each leg's drain. Pending until the drawn trim mirror and its bench exist.
+     - ``trim_span`` in signoff/fb_trim.toml on the drawn trim mirror prints I0, I63 and each leg's drain at every corner (row trim_span), and ``make crossings`` runs it at fast and hot at 1.08 V and at slow and cold at 1.32 V (doc/crossings.rst).
    * - DR-7
      - medium
      - A core bench without its start-up has a zero-current solution and reports whichever state Newton finds.
@@ -58,8 +58,8 @@ Plan review
    * - DR-9
      - medium
      - Sensing on vgn left about 65 mV live at fast and hot, so an en toggle at 1.08 V could leave the core off.
-     - Sense on V_GR, 0.40 V live at typical and about 0 V dead.
-     - An en-toggle bench with an operating point from vgp at vdd runs with the corners, at fast and hot at 1.08 V and at slow and cold. It is not built yet and stands in the pending list.
+     - Sense on V_GR at first. The start-up now senses no node at all: it stops injecting once a copy of the core current has charged a capacitor (SP-2), so a low vgn cannot hold it.
+     - ``enable`` holds the block off with vgp at vdd and raises en at every corner, with rows at typical and slow process at 70 C and 1.08 V (enable_restart_hot_typ, enable_restart_hot_slow). ``make crossings`` adds fast and hot at 1.08 V, slow and cold, and fast and cold.
    * - DR-10
      - medium
      - A stacked two-diode load put the sink at 0.16 V at the slow corner, in triode.
@@ -87,17 +87,17 @@ Second reading of the plan
      - high
      - MR, MN3 and MN4 share one gate. With equal thresholds the overdrive scales with U_T, so the current follows mu U_T^2 and the two sizing knobs move the current but not its slope.
      - Held, with the opposite sign here: at the core's operating point the uncompensated drift is +1300 to +2300 ppm/C. MR is made longer than MN3/MN4 at nearly the same width, so its threshold is lower by length alone. Core drift at typical is now 86 ppm/C.
-     - ``core`` records ``tc_ppm`` at every corner, ``device`` records the threshold difference of the two geometries, ``temperature`` holds the outputs to row tc. The MN4 fault is not built yet.
+     - ``core`` records ``tc_ppm`` at every corner, ``device`` records the threshold difference of the two geometries, ``temperature`` holds the outputs to row tc. The MN4 fault (DR-1) moves model_tc past its limit.
    * - SR-2
      - high
      - The trim window leaves no room for the core's own mismatch, which the trim bench never sees.
-     - Still open. ``mismatch`` prints ``mean_na`` for each sample, and its sigma is the common error that trim must absorb (23 nA, 9% of the mean, in the run described in the error budget). The core and trim input are not yet sized for it.
-     - Listed in signoff/pending until the core's matched devices are drawn.
+     - ``mismatch`` prints ``mean_na`` for each sample, and its sigma over the mean is the common error that trim must absorb. The error budget now carries a per-device table of it (RD-1).
+     - Rows trim_room_high and trim_room_low hold three sigmas of the 3% of common_sigma, and are met. common_sigma itself is not met and stands in signoff/pending.
    * - SR-3
      - high
      - Rows that the specification holds on extracted layout can pass on schematics alone.
-     - Not built yet. Every row that the specification marks as extracted stays in the pending list until its bench runs on extracted cells, fb_tree and fb_cascode_bias included.
-     - signoff/pending.
+     - Every leaf cell is drawn, and every bench of signoff/fantail_bias.toml runs on the extracted cells, because its [library] names their layouts. Only the branch mismatch row runs on schematics, as the specification asks.
+     - Each drawn cell's own configuration (signoff/fb_core.toml and the others) runs DRC, LVS and its row on the extracted cell.
 
 Review of the first circuit
 ---------------------------
@@ -203,3 +203,88 @@ The resized core went to a reviewer with only the specification and its plan (eq
      - The plan said MNC1 ran at 85 times MNC2's density, but the sizes give 320.
      - The schematic note and the failure notes say 320.
      - ``op`` prints nd2 and vgn.
+
+Review of the drawn block
+-------------------------
+
+The drawn and extracted block was measured as an integrator would measure it: loop gain at one gate of each loop, 30-sample runs of the temperature bench at every corner, the start-up at hot and cold points inside the range, and each block's supply current. PR-5 comes from the review of the plan that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RD-1
+     - high
+     - Over 30 samples the outputs drifted 192 to 734 ppm/C at slow_1p08V_0C (16 above 400) and 198 to 534 at fast_1p32V_70C. The error budget's 49 ppm/C a sigma was 2.4 times under the measured spread.
+     - The nominal drift first (PR-5): the vgr branch runs at 2 I_C with MN3/MN4 at 0.5/71 and MR at 0.5/88, which brings the nominal outputs to 91, 124 and 197 ppm/C in trial runs (see the failure notes). The error budget now holds a per-device table, which found two terms the budget had missed (the PMOS mirror through its diode MP2, and the kit's width sigma on the 0.5 um devices). The series-parallel MN1/MN2 was not drawn, because it made the start-up erratic.
+     - Row tc_mismatch at every corner, 30 samples each, and common_sigma, in ``signoff run signoff/fantail_bias.toml`` (figures in the README). common_sigma is not met (4.22% at typical in the run of 2026-12-23 03:22 UTC, worse than before because MN3 and MN4 lost half their area) and stands in signoff/pending.
+   * - RD-2
+     - high
+     - The tree's NMOS master loop had 26 to 30 degrees of phase margin at every corner, and a 2% step into tn overshot by about 40% and rang on all four sinks. No bench showed any loop's stability.
+     - A 0.49 pF cap_cmim CF across the follower MNF from tn to vgnm, and the follower's bias MNFB at 2.4/11. The tree loop has 72 to 76 degrees.
+     - ``stability`` cuts the trim, tree and core loops at one gate of a netlist copy at every corner (rows loop_phase_margin, met, and loop_gain_margin, not met because of the core's own loop, see the failure notes). ``tree_step`` repeats the step into tn (6% overshoot, one ring).
+   * - RD-3
+     - high
+     - Start-up after the 10 us ramp took 108.5 us at typical and 70 C and 113.3 us at typical, 70 C and 1.08 V, restart after en 99.8 to 109 us, and a 2% disturbance of vgp took 67 to 77 us to settle.
+     - The core's slow node vgr has twice the current and less gate area, and the start-up injects through a long limiter until a copy of the core current has charged a capacitor (plan review SP-1 to SP-5 below).
+     - Rows startup_fast, startup_slow and enable_restart at every corner, and startup_fast_hot_typ, startup_fast_hot_slow, enable_restart_hot_typ and enable_restart_hot_slow at 70 C and 1.08 V. ``make crossings`` adds fast and cold and the 1 ms ramp at the crossings.
+   * - RD-4
+     - medium
+     - The start-up's sense branch drew 96 to 183 nA for as long as the core ran.
+     - The new start-up has no sense branch. Once the capacitor has charged, its copy device has no drain-source voltage.
+     - Row startup_idle from the ``startup_fast`` transient at every corner (the start-up's own supply pin is on an ammeter of the pins deck).
+   * - RD-8
+     - low
+     - DR-6, DR-9 and SR-1 to SR-3 still said not built, and the loop bench's comment called itrim a full branch copy.
+     - Refreshed in this table, and the comment says 0.92 of a branch.
+     - This document and ``tb/loop.spice``.
+   * - PR-5
+     - high
+     - With the nominal die at 371 ppm/C at slow, all 30 samples under 400 needed a drift sigma near 15 ppm/C, and the larger matched core already slowed the start-up past 100 us.
+     - The nominal drift came down first (RD-1), so that a sigma near 100 ppm/C suffices, and the start-up's plan was reviewed with the core's capacitance.
+     - ``core`` in signoff/fb_core.toml (row core_tc, 96 to 226 ppm/C on the drawn core in the run of 2026-12-23 01:54 UTC), ``temperature`` (rows tc and tc_mismatch at every corner).
+
+Plan review of the start-up
+---------------------------
+
+The new start-up and the faster core went to a reviewer with only the specification and the plan (its equations, sizes and trial figures). The reviewer built the start-up device for device with an ideal stand-in for the core's NMOS side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SP-1
+     - high
+     - After a dip of vdd to 0.6 or 0.7 V the capacitor stays above the gate's threshold, so the start-up does not fire again. A core that died in the dip would stay dead.
+     - Not changed. In trial runs of the whole block on the extracted cells the core rode through or restarted after dips to 0.2, 0.3, 0.4 and 0.6 V at tt, ss and ff, and every output was back within 1% in 16 to 94 us. The datasheet says the start-up fires once per ramp or rise of en.
+     - ``supply_dip`` (0.3 V for 20 us) prints the settling after the dip at every corner, with no row, and ``make crossings`` runs it at slow and cold and at fast and hot.
+   * - SP-2
+     - high
+     - The release comes from charge, not from the core's state. With the core's NMOS side dead, a 1 ms ramp releases at 0.3 to 0.78 V of vdd, so the core must finish its start on its own loop.
+     - Held, and not changed. In the block the injection at low vdd starts the core, and every 1 ms ramp run settled before the ramp ended.
+     - ``startup_slow`` at every corner (rows startup_slow and startup_slow_live), and ``make crossings`` at typical and slow process at 70 C and 1.08 V and at fast at 1.08 V, hot and cold.
+   * - SP-3
+     - medium
+     - MSE 0.15/40 let 0.28 to 0.59 uA into the core, several times the plan's figure, so V_GR could overshoot.
+     - The limiter moved into the injector path as MSL (0.15/120) with its gate on S, and MSE was removed. Trial runs read 148 to 259 nA of injection during the 10 us ramps.
+     - ``startup_fast`` and ``enable`` at every corner and at the hot points.
+   * - SP-4
+     - medium
+     - MSE's 6 um^2 gate sat at vdd after start-up and drew up to 43 nA from en at fast and 70 C.
+     - MSE is gone. In the start-up en now drives only the inverter MEP/MEN (0.15 um wide) and the disable PMOS MDP. A trial run read 2.1 nA into the en pin of the whole block at typical and 17 nA at fast_1p32V_70C after start-up, which is the other blocks' enable devices and was not split further.
+     - Row startup_idle covers the start-up's supply pin. The en pin current has no row.
+   * - SP-5
+     - medium
+     - The plan's own figures missed the 60 us target, and the slow mode does not scale with one node's pole.
+     - Held. The start-up's limiter and capacitor were chosen over eight points, and the worst is near 66 us. The target is listed as missed in signoff/pending.
+     - The start-up and restart rows, and the crossings.

@@ -157,7 +157,7 @@ The box drift of the outputs and the signed slope of a line through 0 and 70 C (
      - 135 / +90
      - 198 / +59
 
-The slow corner rises with temperature and the fast one falls, and the fast corner is bowed (251.7, 249.2 and 251.2 nA at 0, 35 and 70 C for MR 0.5/88), so its box figure stays near 200 ppm/C whatever the slope. The corner libraries scale the width and length terms of mobility and threshold, and a longer MR (lower current) tilts every corner up, the fast one most. The drawn sizing holds all three corners at or under the 200 ppm/C target in these runs. The drawn core alone reads 96 to 212 ppm/C in ``signoff run signoff/fb_core.toml`` (2026-12-23 01:02 UTC, row core_tc), with its 212 ppm/C at fast_1p32V_70C.
+The slow corner rises with temperature and the fast one falls, and the fast corner is bowed (251.7, 249.2 and 251.2 nA at 0, 35 and 70 C for MR 0.5/88), so its box figure stays near 200 ppm/C whatever the slope. The corner libraries scale the width and length terms of mobility and threshold, and a longer MR (lower current) tilts every corner up, the fast one most. The drawn sizing holds the outputs at or under the 200 ppm/C target at all three corners in these runs. The drawn core alone reads 96 to 226 ppm/C in ``signoff run signoff/fb_core.toml`` (2026-12-23 01:54 UTC, row core_tc), with its 226 ppm/C at fast_1p32V_70C, over the target there.
 
 Mismatch of the core pair
 -------------------------

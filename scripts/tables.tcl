@@ -297,6 +297,7 @@ proc tables::summary {run name} {
     set kinds {}
     set samples {}
     set by_corner [dict create]
+    set corner_samples [dict create]
     foreach line $lines {
         lassign $line where value
         if {$where in $corners} {
@@ -306,7 +307,8 @@ proc tables::summary {run name} {
         } elseif {[regexp {^(\S+) sample \d+$} $where -> corner] && $corner in $corners} {
             lappend kinds samples
             lappend samples $value
-        } elseif {[regexp {^(\S+), .+$} $where -> corner] && $corner in $corners && [llength $lines] == 1} {
+            dict lappend corner_samples $corner $value
+        } elseif {[regexp {^(\S+)(?:, .+| [a-z]+=.+)$} $where -> corner] && $corner in $corners && [llength $lines] == 1} {
             lappend kinds single
             dict set by_corner $corner $value
         } else {
@@ -320,8 +322,10 @@ proc tables::summary {run name} {
     set kind [lindex $kinds 0]
     if {$kind eq "samples"} {
         set values $samples
-        dict set summary typ [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]
-        dict set summary count [llength $samples]
+        variable typical
+        set typical_samples [expr {[dict exists $corner_samples $typical] ? [dict get $corner_samples $typical] : $samples}]
+        dict set summary typ [expr {[tcl::mathop::+ {*}$typical_samples] / double([llength $typical_samples])}]
+        dict set summary count [llength $typical_samples]
         dict set summary corner $corner
     } else {
         if {[dict size $by_corner] != [llength $lines]} {

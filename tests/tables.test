@@ -168,6 +168,20 @@ test place-unknown {a place that is no corner fails} -body {
     tables::summary $run tc
 } -returnCodes error -result {row tc of run fantail_bias: unknown place 'typ_1p20V_85C'}
 
+test place-point {a row held at one point of the range reads as that corner, a second line fails} -body {
+    set run [dict create name fantail_bias rows [dict create hot {name hot unit us}] \
+        values [dict create hot {{{typ_1p20V_27C temp=70 vdd=1.08} 51.9}}]]
+    set one [dict get [tables::summary $run hot] typ]
+    dict set run values hot {{{typ_1p20V_27C temp=70 vdd=1.08} 51.9} {{slow_1p08V_0C temp=70} 35.0}}
+    list $one [catch {tables::summary $run hot}]
+} -result {51.9 1}
+
+test samples-typical {the typical figure of a sampled row is the mean of the typical corner's samples} -body {
+    set run [dict create name fantail_bias rows [dict create drift {name drift unit ppm/C}] \
+        values [dict create drift {{{typ_1p20V_27C sample 1} 100.0} {{typ_1p20V_27C sample 2} 200.0} {{fast_1p32V_70C sample 1} 500.0}}]]
+    dict get [tables::summary $run drift] typ
+} -result 150.0
+
 test row-not-configured {a row that the configuration lacks fails} -body {
     set run [top_run]
     dict unset run rows accuracy

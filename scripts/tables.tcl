@@ -326,6 +326,7 @@ proc tables::summary {run name} {
         set typical_samples [expr {[dict exists $corner_samples $typical] ? [dict get $corner_samples $typical] : $samples}]
         dict set summary typ [expr {[tcl::mathop::+ {*}$typical_samples] / double([llength $typical_samples])}]
         dict set summary count [llength $typical_samples]
+        dict set summary sample_corners [dict keys $corner_samples]
         dict set summary corner $corner
     } else {
         if {[dict size $by_corner] != [llength $lines]} {
@@ -398,6 +399,10 @@ proc tables::corner_text {summary} {
     variable typical
     switch [dict get $summary kind] {
         samples {
+            set places [dict get $summary sample_corners]
+            if {[llength $places] > 1} {
+                return "[dict get $summary count] mismatch samples at each of [join $places {, }], Typ is the mean at $typical"
+            }
             return "[dict get $summary count] mismatch samples at [dict get $summary corner], Typ is their mean"
         }
         single {

@@ -6,7 +6,7 @@ The trim search sets the mean of the eight outputs to 250 nA at 27 C and 1.2 V. 
 Systematic error after trim
 ---------------------------
 
-The last column comes from the ``signoff run signoff/fantail_bias.toml`` of 2026-12-22 22:47 UTC on the extracted cells (benches ``temperature``, ``line``, ``trim`` and ``function``), worst over typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_70C.
+The last column comes from the ``signoff run signoff/fantail_bias.toml`` of 2026-12-23 03:22 UTC on the extracted cells (benches ``temperature``, ``line``, ``trim`` and ``function``), worst over typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_70C.
 
 .. list-table::
    :header-rows: 1
@@ -18,15 +18,15 @@ The last column comes from the ``signoff run signoff/fantail_bias.toml`` of 2026
    * - Temperature span (box TC times 70 C)
      - 2.8% (400 ppm/C)
      - 1.4% (200 ppm/C)
-     - 2.59% (371 ppm/C at slow, 111 ppm/C at typical)
+     - 1.38% (197 ppm/C at fast, 91 ppm/C at typical)
    * - Line error (line figure times 0.24 V)
      - 0.96% (4 %/V)
      - 0.48% (2 %/V)
-     - 0.80% (3.34 %/V at slow, 2.91 %/V at typical), over the 2 %/V target
+     - 0.80% (3.32 %/V at slow, 2.95 %/V at typical), over the 2 %/V target
    * - Trim quantization (half the largest step, 1/(2 x 56))
      - 0.89%
      - 0.89%
-     - 0.89% (codes 32 to 34 chosen over the corners)
+     - 0.89% (codes 31 and 32 chosen over the corners)
    * - Branch systematics (sinks against sources, load voltage, cascodes)
      - 0.5%
      - 0.3%
@@ -34,16 +34,16 @@ The last column comes from the ``signoff run signoff/fantail_bias.toml`` of 2026
    * - Sum
      - 5.15%
      - 3.07%
-     - 4.4%
+     - 3.2% to 4.0%
 
-The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 1.42% at typical and 2.67% at slow_1p08V_0C, the worst corner.
+The linear sum is an upper bound, since the temperature and line errors need not peak at the same corner of the box. The trim bench measures the whole box directly: 1.04% at typical and 1.50% at fast_1p32V_70C, the worst corner.
 
-The core alone, drawn and extracted (``signoff run signoff/fb_core.toml``), drifts 85 ppm/C at typical, 288 ppm/C at slow and 343 ppm/C at fast, so the 200 ppm/C design target holds at typical only. Its operating point, device by device, is printed by ``make op`` (bench ``op`` on the schematic).
+The core alone, drawn and extracted (``signoff run signoff/fb_core.toml`` of 2026-12-23 01:54 UTC), drifts 96 to 226 ppm/C over the three corners, with the most at fast, where its curve is bowed. The outputs stay at or under the 200 ppm/C design target at every corner, because the trim mirror and the tree tilt the curve a little. Its operating point, device by device, is printed by ``make op`` (bench ``op`` on the schematic).
 
 Branch mismatch
 ---------------
 
-Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.92%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy is the systematic error plus 3 sigma, 1.42% + 2.76% at typical on these figures.
+Trim removes everything common to the eight outputs, so the mismatch row sees the output devices themselves and the devices that only the sinks share. The ``mismatch`` bench (30 seeded samples at typ_1p20V_27C, extracted cells) gives a mean spread of 0.84%, against the 1.5% row and the 0.75% target. The sinks are now 154 um^2 (two 7/11 fingers) so that their gate line settles fast, which raised the spread from the first circuit's 0.58%. The datasheet's total accuracy is the systematic error plus 3 sigma, 1.04% + 2.51% at typical on these figures.
 
 The mismatch that trim must absorb
 ----------------------------------

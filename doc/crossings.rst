@@ -14,42 +14,42 @@ The locked corners pair slow transistors with low supply and cold, and fast ones
    * - core
      - fast_1p32V_70C at vdd=1.08
      - fast and hot at 1.08 V
-     - ic_na 48.46, vx_mv 72.97, vgr_mv 551.8, tc_ppm 345.4
+     - ic_na 49.88, vx_mv 72.99, vgr_mv 574.3, tc_ppm 227.5
      - met (tc_ppm met)
    * - core
      - slow_1p08V_0C at vdd=1.32
      - slow and cold at 1.32 V
-     - ic_na 48.05, vx_mv 57.79, vgr_mv 600.4, tc_ppm 287.7
+     - ic_na 50.32, vx_mv 57.98, vgr_mv 622.4, tc_ppm 95.61
      - met (tc_ppm met)
    * - core
      - ss_1p08V_0C_bcs
      - ss transistors, bcs passives
-     - ic_na 47.81, vx_mv 57.66, vgr_mv 599.4, tc_ppm 287.7
+     - ic_na 50.08, vx_mv 57.85, vgr_mv 621.5, tc_ppm 95.97
      - met (tc_ppm met)
    * - core
      - ff_1p32V_70C_wcs
      - ff transistors, wcs passives
-     - ic_na 48.65, vx_mv 73.1, vgr_mv 552.7, tc_ppm 343
+     - ic_na 50.06, vx_mv 73.12, vgr_mv 575.2, tc_ppm 225.9
      - met (tc_ppm met)
    * - startup_core
      - fast_1p32V_70C at vdd=1.08
      - fast and hot at 1.08 V
-     - final_na 48.46, settle_us 81.4
+     - final_na 49.88, settle_us 7.035
      - met (settle_us met, final_na met)
    * - startup_core
      - slow_1p08V_0C at vdd=1.32
      - slow and cold at 1.32 V
-     - final_na 48.05, settle_us 40.04
+     - final_na 50.32, settle_us 61.73
      - met (settle_us met, final_na met)
    * - startup_core
      - ss_1p08V_0C_bcs
      - ss transistors, bcs passives (small kick)
-     - final_na 47.81, settle_us 38.04
+     - final_na 50.08, settle_us 51.79
      - met (settle_us met, final_na met)
    * - startup_core
      - ff_1p32V_70C_wcs
      - ff transistors, wcs passives
-     - final_na 48.65, settle_us 75.67
+     - final_na 50.06, settle_us 51.02
      - met (settle_us met, final_na met)
    * - trim_span
      - fast_1p32V_70C at vdd=1.08
@@ -64,20 +64,85 @@ The locked corners pair slow transistors with low supply and cold, and fast ones
    * - tree
      - fast_1p32V_70C at vdd=1.08
      - fast and hot at 1.08 V
-     - isnk_lna_na 248.7, isnk_mix_na 248.7, isnk_vco_na 248.7, isnk_bb_na 248.7, isrc_lna_na 248, isrc_mix_na 248, isrc_vco_na 248, isrc_bb_na 248, change_pct 0.6535, off_na 0.1369
+     - isnk_lna_na 248.8, isnk_mix_na 248.8, isnk_vco_na 248.8, isnk_bb_na 248.8, isrc_lna_na 248, isrc_mix_na 248, isrc_vco_na 248, isrc_bb_na 248, change_pct 0.6535, off_na 0.1369
      - met (change_pct met)
    * - tree
      - slow_1p08V_0C at vdd=1.32
      - slow and cold at 1.32 V
-     - isnk_lna_na 247.4, isnk_mix_na 247.4, isnk_vco_na 247.4, isnk_bb_na 247.4, isrc_lna_na 247.3, isrc_mix_na 247.3, isrc_vco_na 247.3, isrc_bb_na 247.3, change_pct 0.6865, off_na 0.0007307
+     - isnk_lna_na 247.5, isnk_mix_na 247.5, isnk_vco_na 247.5, isnk_bb_na 247.5, isrc_lna_na 247.3, isrc_mix_na 247.3, isrc_vco_na 247.3, isrc_bb_na 247.3, change_pct 0.6865, off_na 0.0007307
      - met (change_pct met)
    * - enable
      - fast_1p32V_70C at vdd=1.08
      - en low, then high, fast and hot at 1.08 V
-     - off_max_na 0.1435, off_supply_na 232, final_na 325.5, on_settle_us 105
-     - missed (off_max_na met, on_settle_us missed, final_na met)
+     - off_max_na 0.1427, off_supply_na 217.3, final_na 335.3, on_settle_us 51.64
+     - met (off_max_na met, on_settle_us met, final_na met)
    * - enable
      - slow_1p08V_0C
      - en low, then high, slow and cold at 1.08 V
-     - off_max_na 0.003821, off_supply_na 2.592, final_na 321.1, on_settle_us 99.79
+     - off_max_na 0.003993, off_supply_na 2.582, final_na 336.6, on_settle_us 68.81
      - met (off_max_na met, on_settle_us met, final_na met)
+   * - enable
+     - typ_1p20V_27C at temp=70 vdd=1.08
+     - en low, then high, typical, hot at 1.08 V
+     - off_max_na 0.05019, off_supply_na 83.49, final_na 339.8, on_settle_us 41.91
+     - met (off_max_na met, on_settle_us met, final_na met)
+   * - enable
+     - slow_1p08V_0C at temp=70
+     - en low, then high, slow and hot at 1.08 V
+     - off_max_na 0.02486, off_supply_na 33.01, final_na 337.9, on_settle_us 65
+     - met (off_max_na met, on_settle_us met, final_na met)
+   * - enable
+     - fast_1p32V_70C at temp=0
+     - en low, then high, fast and cold at 1.32 V
+     - off_max_na 0.03332, off_supply_na 51.45, final_na 338.5, on_settle_us 71.11
+     - met (off_max_na met, on_settle_us met, final_na met)
+   * - startup_fast
+     - typ_1p20V_27C at temp=70 vdd=1.08
+     - 10 us ramp, typical, hot at 1.08 V
+     - final_na 251.7, settle_us 51.89, idle_na 0.0528
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_fast
+     - slow_1p08V_0C at temp=70
+     - 10 us ramp, slow and hot at 1.08 V
+     - final_na 250.2, settle_us 35.02, idle_na 0.01974
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_fast
+     - fast_1p32V_70C at temp=0
+     - 10 us ramp, fast and cold at 1.32 V
+     - final_na 250.8, settle_us 61.4, idle_na 0.04686
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_fast
+     - fast_1p32V_70C at temp=0 vdd=1.08
+     - 10 us ramp, fast and cold at 1.08 V
+     - final_na 249.7, settle_us 55.55, idle_na 0.04186
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_slow
+     - typ_1p20V_27C at temp=70 vdd=1.08
+     - 1 ms ramp, typical, hot at 1.08 V
+     - final_na 251.7, settle_us 0, idle_na 0.0528
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_slow
+     - slow_1p08V_0C at temp=70
+     - 1 ms ramp, slow and hot at 1.08 V
+     - final_na 250.2, settle_us 0, idle_na 0.01975
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_slow
+     - fast_1p32V_70C at temp=0 vdd=1.08
+     - 1 ms ramp, fast and cold at 1.08 V
+     - final_na 249.7, settle_us 0, idle_na 0.04187
+     - met (settle_us met, final_na met, idle_na met)
+   * - startup_slow
+     - fast_1p32V_70C at vdd=1.08
+     - 1 ms ramp, fast and hot at 1.08 V
+     - final_na 248.6, settle_us 0, idle_na 0.2461
+     - met (settle_us met, final_na met, idle_na met)
+   * - supply_dip
+     - slow_1p08V_0C
+     - dip to 0.3 V for 20 us, slow and cold
+     - final_na 249.3, settle_us 63.09
+     - met (final_na met)
+   * - supply_dip
+     - fast_1p32V_70C
+     - dip to 0.3 V for 20 us, fast and hot
+     - final_na 249.8, settle_us 92.48
+     - met (final_na met)

@@ -182,7 +182,7 @@ The resized core went to a reviewer with only the specification and its plan (eq
      - medium
      - The PMOS cascode bias tracks the wrong way over the corners. MC2 has about 90 mV at ff and 70 C, and MP1's margin is about 50 mV at ss.
      - Held and not changed. Removing MC2 was tried and moved the slow corner's drift to 541 ppm/C (see the failure notes).
-     - ``op`` prints mc2_margin_mv and mp1_margin_mv at each corner.
+     - ``op`` prints mc2_margin_mv and mp1a_margin_mv (one half of MP1) at each corner.
    * - CR-6
      - medium
      - The plan gave no line figure.

@@ -43,7 +43,8 @@ set ids = .nsg13_lv_pmos[ids]
 set gm = .nsg13_lv_pmos[gm]
 set vds = .nsg13_lv_pmos[vds]
 set vdss = .nsg13_lv_pmos[vdss]
-foreach dev mp1 mp2 mp3 mc1 mc2 mc3 mp7 mc7 mp8 mc8 mb
+* one half of each mirror unit, as drawn
+foreach dev mp1a mp2a mp3a mc1 mc2 mc3 mp7a mc7 mp8 mc8 mb
   let id = abs(@n.xcore.x$dev$ids)
   let gmi = abs(@n.xcore.x$dev$gm)/id
   let margin = (abs(@n.xcore.x$dev$vds) - abs(@n.xcore.x$dev$vdss))*1000

@@ -40,18 +40,18 @@ T {branch 1
 I_C 55 nA, vgn 155 mV
 (typ, tb/op.spice)} -60 -150 0 0 0.25 0.25 {layer=4}
 T {branch 2
-I_C 55 nA, vgp 765 mV
+I_C 55 nA, vgp 769 mV
 nd2 305 mV, V_X 63 mV
 (typ, tb/op.spice)} 420 -180 0 0 0.25 0.25 {layer=4}
 T {branch 3
-I_C 55 nA, V_GR 576 mV
+2 I_C 110 nA, V_GR 599 mV
 (typ, tb/op.spice)} 900 -150 0 0 0.25 0.25 {layer=4}
 T {cascode bias
-MB 8 nA, vcpc 629 mV
+MB 9 nA, vcpc 628 mV
 (typ, tb/op.spice)} 1380 -150 0 0 0.25 0.25 {layer=4}
-T {itrim 50 nA
+T {itrim 51 nA
 (typ, tb/op.spice)} 1900 -120 0 0 0.25 0.25 {layer=4}
-T {icas 29 nA
+T {icas 28 nA
 (typ, tb/op.spice)} 2380 -120 0 0 0.25 0.25 {layer=4}
 T {fb_core} -480 -330 0 0 0.6 0.6 {}
 T {Resistorless beta multiplier. MR, a long NMOS in triode, takes the place of the resistor.} -480 -260 0 0 0.3 0.3 {}
@@ -166,9 +166,9 @@ N 430 920 480 920 {lab=vss}
 N 960 740 1010 740 {lab=vss}
 N 960 920 1010 920 {lab=vss}
 N 1440 740 1490 740 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 100 0 1 {name=MP1 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MP2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MP3 l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 100 0 1 {name=MP1a l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MP2a l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MP3a l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 360 0 1 {name=MC1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 360 0 0 {name=MC2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 360 0 0 {name=MC3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -181,7 +181,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=MN3 l=71u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 920 0 0 {name=MN4 l=71u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 740 0 0 {name=MN6 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 100 0 0 {name=MB l=100u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MP7 l=21.74u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MP7a l=21.74u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 360 0 0 {name=MC7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 100 0 0 {name=MP8 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 360 0 0 {name=MC8 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -222,3 +222,35 @@ C {lab_pin.sym} 430 920 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1010 740 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1010 920 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1490 740 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -700 0 0 {name=MP1b l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -730 0 1 {name=l901 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -700 0 0 {name=l902 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 3020 -670 0 1 {name=l903 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 3020 -700 0 1 {name=l904 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -700 0 0 {name=MP2b l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -730 0 1 {name=l905 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 -700 0 0 {name=l906 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 3220 -670 0 1 {name=l907 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 3220 -700 0 1 {name=l908 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -700 0 0 {name=MP3b l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -730 0 1 {name=l909 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -700 0 0 {name=l910 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 3420 -670 0 1 {name=l911 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 3420 -700 0 1 {name=l912 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -700 0 0 {name=MP3c l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -730 0 1 {name=l913 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -700 0 0 {name=l914 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 3620 -670 0 1 {name=l915 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 3620 -700 0 1 {name=l916 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -700 0 0 {name=MP3d l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -730 0 1 {name=l917 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -700 0 0 {name=l918 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 3820 -670 0 1 {name=l919 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 3820 -700 0 1 {name=l920 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -700 0 0 {name=MP7b l=21.74u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -730 0 1 {name=l921 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3980 -700 0 0 {name=l922 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 4020 -670 0 1 {name=l923 sig_type=std_logic lab=p7}
+C {lab_pin.sym} 4020 -700 0 1 {name=l924 sig_type=std_logic lab=vdd}
+T {Mirror halves as drawn: each 1 um wide unit is its own device, so the
+simulated narrow-width threshold and the mismatch draws follow the layout} 3000 -860 0 0 0.2 0.2 {}

@@ -48,20 +48,326 @@ Trim removes everything common to the eight outputs, so the mismatch row sees th
 The mismatch that trim must absorb
 ----------------------------------
 
-Mismatch in the core and the trim input moves all eight outputs together. Over the same 30 samples the mean output has a sigma of 3.63% of its mean (row common_sigma, 3%, not met). The estimate behind it:
+Mismatch in the core, the trim input and the tree's masters moves all eight outputs together. Over 30 samples of the extracted cells the mean output has a sigma of 4.22% of its mean at typical (row common_sigma, 3%, not met, ``signoff run signoff/fantail_bias.toml`` of 2026-12-23 03:22 UTC). Each device's share comes from a threshold probe: a 1 mV source in series with its gate, in a copy of the schematic netlist, on the block's temperature bench at mid-scale code. Its sigma is the kit's A_VT / sqrt(WL) (3.9 mV um for NMOS, 2.2 mV um for PMOS), and the narrow devices get a width term of 4 nm on each finger or unit, which is how the kit draws width mismatch. The current column is the mean of the eight outputs, and the drift columns are the box drift of the worst output. Devices under 0.05% and 1 ppm/C are left out: MC1, MC3, MC7, MN6, MB, MP8, MCIN, MF, MX, MCB, MC5, MNCM, MPCK, MNF and MNFB. The probes were run on 2026-12-23 between 03:29 and 03:36 UTC, on a schematic copy with the PMOS mirror in the 1 um halves that the layout draws (the schematic now draws them the same way).
 
 .. list-table::
    :header-rows: 1
 
-   * - Devices
-     - Sigma of I_C or of the outputs
-   * - MN1/MN2 offset, 0.46 mV over V_X of 63 mV, I_C proportional to V_X^2
-     - 1.5% (1.6% at slow, where V_X is 57 mV)
-   * - MR (0.5/86) and MN3/MN4 (0.5/142), about 0.75% of I_C per mV (``core_step``)
-     - 0.5%
-   * - PMOS mirror pairs MP1:MP2, MP3:MP2 and MP7:MP2 at gm/I near 14
-     - 1.0% together
-   * - Trim input against base and legs, tree masters
-     - about 1%
+   * - Device
+     - W/L (um)
+     - ng
+     - Area (um2)
+     - sigma VT (mV)
+     - I %/mV typical
+     - I %/mV slow
+     - VT: sigma I typical (%)
+     - W: sigma I typical (%)
+     - Drift per mV slow (ppm/C)
+     - VT: sigma drift slow (ppm/C)
+     - W: sigma drift slow (ppm/C)
+     - Drift per mV fast (ppm/C)
+     - VT+W: sigma drift fast (ppm/C)
+   * - MN1 (fb_core)
+     - 5/16
+     - 1
+     - 80.0
+     - 0.436
+     - +3.281
+     - +3.680
+     - 1.431
+     - 0.148
+     - -42.6
+     - 18.6
+     - 1.5
+     - +45.7
+     - 20.1
+   * - MN2 (fb_core)
+     - 40/16
+     - 8
+     - 640.0
+     - 0.154
+     - -3.289
+     - -3.690
+     - 0.507
+     - -
+     - +43.1
+     - 6.6
+     - -
+     - -49.3
+     - 7.6
+   * - MR (fb_core)
+     - 0.5/88
+     - 1
+     - 44.0
+     - 0.588
+     - -0.689
+     - -0.774
+     - 0.405
+     - 2.121
+     - +15.9
+     - 9.4
+     - 10.9
+     - -25.3
+     - 28.8
+   * - MN3 (fb_core)
+     - 0.5/71
+     - 1
+     - 35.5
+     - 0.655
+     - +0.472
+     - +0.530
+     - 0.309
+     - 0.559
+     - -10.7
+     - 7.0
+     - 5.6
+     - +17.8
+     - 14.8
+   * - MN4 (fb_core)
+     - 0.5/71
+     - 1
+     - 35.5
+     - 0.655
+     - +0.212
+     - +0.239
+     - 0.139
+     - 0.574
+     - -5.1
+     - 3.3
+     - 4.6
+     - +7.9
+     - 10.6
+   * - MNC1 (fb_core)
+     - 0.3/6
+     - 1
+     - 1.8
+     - 2.907
+     - +0.050
+     - +0.053
+     - 0.145
+     - 0.026
+     - -0.3
+     - 1.0
+     - 0.0
+     - +0.9
+     - 2.6
+   * - MP1 (fb_core)
+     - 2/20
+     - 1
+     - 40.0
+     - 0.348
+     - -1.837
+     - -1.994
+     - 0.639
+     - 0.309
+     - +27.5
+     - 9.6
+     - 0.8
+     - -31.5
+     - 11.5
+   * - MP2 (fb_core)
+     - 2/20
+     - 1
+     - 40.0
+     - 0.348
+     - +5.452
+     - +5.915
+     - 1.897
+     - 0.911
+     - -48.1
+     - 16.7
+     - 2.5
+     - +46.8
+     - 17.7
+   * - MP3 (fb_core)
+     - 4/20
+     - 1
+     - 80.0
+     - 0.246
+     - -2.153
+     - -2.372
+     - 0.530
+     - 0.256
+     - +38.2
+     - 9.4
+     - 1.1
+     - -37.6
+     - 9.7
+   * - MC2 (fb_core)
+     - 2/1
+     - 1
+     - 2.0
+     - 1.556
+     - +0.014
+     - +0.024
+     - 0.022
+     - -
+     - -1.1
+     - 1.7
+     - -
+     - +0.8
+     - 1.2
+   * - MP7 (fb_core)
+     - 2/21.74
+     - 1
+     - 43.5
+     - 0.334
+     - -1.458
+     - -1.544
+     - 0.487
+     - 0.245
+     - +18.5
+     - 6.2
+     - 0.1
+     - -21.9
+     - 7.3
+   * - MNIN (fb_trim)
+     - 10.5/20
+     - 35
+     - 210.0
+     - 0.269
+     - +2.838
+     - +3.096
+     - 0.764
+     - -
+     - -38.2
+     - 10.3
+     - -
+     - +44.6
+     - 12.0
+   * - MNB (fb_trim)
+     - 16.8/20
+     - 56
+     - 336.0
+     - 0.213
+     - -1.806
+     - -1.970
+     - 0.384
+     - -
+     - +33.0
+     - 7.0
+     - -
+     - -37.9
+     - 8.1
+   * - MN5 (fb_trim)
+     - 9.6/20
+     - 32
+     - 192.0
+     - 0.281
+     - -1.032
+     - -1.126
+     - 0.290
+     - -
+     - +18.6
+     - 5.2
+     - -
+     - -24.1
+     - 6.8
+   * - MPM (fb_tree)
+     - 8/10
+     - 1
+     - 80.0
+     - 0.246
+     - +2.076
+     - +2.226
+     - 0.511
+     - -
+     - -30.7
+     - 7.6
+     - -
+     - +35.5
+     - 8.7
+   * - MPK (fb_tree)
+     - 8/10
+     - 1
+     - 80.0
+     - 0.246
+     - -1.041
+     - -1.114
+     - 0.256
+     - -
+     - +22.0
+     - 5.4
+     - -
+     - -9.3
+     - 2.3
+   * - MNM (fb_tree)
+     - 7/11
+     - 1
+     - 77.0
+     - 0.444
+     - +1.299
+     - +1.417
+     - 0.577
+     - -
+     - -32.3
+     - 14.4
+     - -
+     - +21.5
+     - 9.6
+   * - MNLNA (fb_tree)
+     - 14/11
+     - 2
+     - 154.0
+     - 0.314
+     - -0.325
+     - -0.355
+     - 0.102
+     - -
+     - +26.8
+     - 8.4
+     - -
+     - -21.4
+     - 6.7
+   * - MPLNA (fb_tree)
+     - 16/10
+     - 2
+     - 160.0
+     - 0.174
+     - -0.259
+     - -0.279
+     - 0.045
+     - -
+     - +9.8
+     - 1.7
+     - -
+     - -18.8
+     - 3.3
 
-The trim window holds three of these sigmas at every corner: the chosen code leaves room for a die 57% high and 24% low (rows trim_room_high and trim_room_low, at least 9%). The MN1/MN2 offset also moves each die's drift by about 49 ppm/C per sigma, which is why one of the 30 samples exceeds 400 ppm/C (row tc_mismatch). Building MN1 and MN2 from 5/16 units two in series and two in parallel would quarter that term (see the pending list).
+Summed in quadrature, and against 30 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Common sigma, sum of the table (%)
+     - 3.86
+     - 4.21
+     - 3.12
+   * - Common sigma, 30 schematic samples (%)
+     - 3.73
+     - 4.07
+     - 2.96
+   * - Common sigma, 30 extracted samples (%)
+     - 4.22
+     - not run
+     - not run
+   * - Worst-output drift sigma, the table on 20000 draws of its linear model (ppm/C)
+     - 57.5
+     - 56.5
+     - 60.9
+   * - Worst-output drift sigma, 30 schematic samples (ppm/C)
+     - 62.6
+     - 46.4
+     - 72.5
+   * - Worst-output drift sigma, 30 extracted samples (ppm/C)
+     - 69.0 (80 to 349)
+     - 45.1 (105 to 260)
+     - 78.7 (159 to 511)
+
+The sums agree with the samples within the 13% or so to which 30 samples fix a sigma. The worst output's drift changes sign between corners and folds near zero slope, so its per-mV figures are local slopes and the drift sum is taken over draws of the linear model rather than in quadrature. Three terms lead the common sigma: MP2's threshold (MP2 is the diode for every PMOS copy, so it moves I_C by 5.5% per mV), MN1's threshold across the small V_X, and the width of MR, where 4 nm of a 0.5 um width moves the current by about 2%. The same MP2 and MN1 lead the drift spread. Splitting MR, MN3 and MN4 into series segments would halve their width variance at no cost in area, and a larger PMOS mirror would cut MP2's term, at the cost of capacitance on vgp. Neither is drawn yet.
+
+The trim window holds three sigmas of the 3% row at every corner: the chosen code leaves room for a die 55% high and 26% low (rows trim_room_high and trim_room_low, at least 9%, run of 03:22 UTC). At 4.22% a die 3 sigmas low (12.7%) still fits. The drift spread leaves 2 of the 90 samples above 400 ppm/C, both at fast_1p32V_70C, where the nominal die is bowed near 200 ppm/C (row tc_mismatch).

@@ -4,8 +4,8 @@ namespace eval fb {
     variable nominal 250e-9
 }
 
-# Tables written by ngspice wrdata with wr_vecnames and wr_singlescale
-proc fb::read_table {path} {
+# The non-blank lines of a file that ngspice's wrdata wrote
+proc fb::data_lines {path} {
     if {![file exists $path]} {
         error "no data file $path"
     }
@@ -18,6 +18,12 @@ proc fb::read_table {path} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# Tables written by ngspice wrdata with wr_vecnames and wr_singlescale
+proc fb::read_table {path} {
+    set lines [fb::data_lines $path]
     if {[llength $lines] < 2} {
         error "$path holds no data rows"
     }

@@ -93,18 +93,7 @@ proc fb::injection_runs {name path gate folder sweep} {
 # frequency, then each vector as a real and an imaginary column under the
 # same name. Returns a dict of frequency and each vector as {re im} pairs.
 proc fb::read_ac {path} {
-    if {![file exists $path]} {
-        error "no data file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
+    set lines [fb::data_lines $path]
     if {[llength $lines] < 3} {
         error "$path holds fewer than two data rows"
     }

@@ -65,9 +65,11 @@ proc bench_function {folder} {
     fb::figure own_uw [fb::own_power_uw $vdd $vdd_current [final_values $table [currents $sources]]]
 }
 
-proc bench_startup {folder ramp_end} {
+# Settling after a supply ramp (or after a dip) ends at ramp_end, and the
+# start-up's own current once the block runs
+proc bench_startup {folder file ramp_end} {
     global outputs live_min
-    set table [fb::read_table [file join $folder startup.dat]]
+    set table [fb::read_table [file join $folder $file]]
     set times [fb::column $table time]
     set waves [lmap name $outputs {fb::column $table [current $name]}]
     set finals [final_values $table [currents $outputs]]
@@ -81,22 +83,6 @@ proc bench_startup {folder ramp_end} {
         fb::figure idle_na [expr {abs([lindex [fb::column $table i(vm_startup)] end]) * 1e9}]
     } else {
         puts "no settling time: an output ends below [expr {$live_min * 1e9}] nA"
-    }
-}
-
-# A supply dip to 0.3 V from 200 to 240 us: settling after the supply is back
-proc bench_supply_dip {folder} {
-    global outputs live_min
-    set table [fb::read_table [file join $folder supply_dip.dat]]
-    set times [fb::column $table time]
-    set waves [lmap name $outputs {fb::column $table [current $name]}]
-    set finals [final_values $table [currents $outputs]]
-    fb::figure final_na [expr {[lindex [fb::min_max $finals] 0] * 1e9}]
-    set settle [fb::settle_us $times $waves 240e-6 1.0 $live_min]
-    if {$settle ne ""} {
-        fb::figure settle_us $settle
-    } else {
-        puts "no settling time after the dip: an output ends below [expr {$live_min * 1e9}] nA"
     }
 }
 
@@ -293,11 +279,11 @@ set bench [lindex $argv 0]
 set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_DIR)}]
 switch -- $bench {
     function {bench_function $folder}
-    startup_fast {bench_startup $folder 10e-6}
-    startup_slow {bench_startup $folder 1e-3}
+    startup_fast {bench_startup $folder startup.dat 10e-6}
+    startup_slow {bench_startup $folder startup.dat 1e-3}
     startup_core {bench_startup_core $folder}
     enable {bench_enable $folder}
-    supply_dip {bench_supply_dip $folder}
+    supply_dip {bench_startup $folder supply_dip.dat 240e-6}
     temperature {bench_temperature $folder}
     line {bench_line $folder}
     compliance {bench_compliance $folder}

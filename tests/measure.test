@@ -386,9 +386,9 @@ test bench-supply-dip {settling is counted from the end of the dip at 240 us} -b
     foreach t {0 10e-6 200e-6 220e-6 240e-6 260e-6 300e-6 450e-6} i {0 250e-9 250e-9 20e-9 60e-9 240e-9 249.9e-9 250e-9} {
         set row [list $t 1.2]
         foreach k {1 2 3 4 5 6 7 8} {lappend row $i}
-        lappend rows $row
+        lappend rows [concat $row 0.1e-9]
     }
-    write_table [file join $folder supply_dip.dat] [concat time v(vdd) $current_names] $rows
+    write_table [file join $folder supply_dip.dat] [concat time v(vdd) $current_names i(vm_startup)] $rows
     set out [exec tclsh $measure supply_dip $folder]
     list [regexp -line {^settle_us = 20\.?0*$} $out] [regexp -line {^final_na = 250} $out]
 } -result {1 1}
@@ -400,11 +400,11 @@ test bench-supply-dip-dead {a block that stays dead after the dip gives no settl
     foreach t {0 10e-6 200e-6 240e-6 450e-6} i {0 250e-9 250e-9 0 0.1e-9} {
         set row [list $t 1.2]
         foreach k {1 2 3 4 5 6 7 8} {lappend row $i}
-        lappend rows $row
+        lappend rows [concat $row 0]
     }
-    write_table [file join $folder supply_dip.dat] [concat time v(vdd) $current_names] $rows
+    write_table [file join $folder supply_dip.dat] [concat time v(vdd) $current_names i(vm_startup)] $rows
     exec tclsh $measure supply_dip $folder
-} -match glob -result {*no settling time after the dip*}
+} -match glob -result {*no settling time*}
 
 test bench-missing {a missing table fails the bench} -body {
     exec tclsh $measure line [file join $scratch nowhere]

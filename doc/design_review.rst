@@ -238,16 +238,71 @@ The drawn and extracted block was measured as an integrator would measure it: lo
      - The start-up's sense branch drew 96 to 183 nA for as long as the core ran.
      - The new start-up has no sense branch. Once the capacitor has charged, its copy device has no drain-source voltage.
      - Row startup_idle from the ``startup_fast`` transient at every corner (the start-up's own supply pin is on an ammeter of the pins deck).
+   * - RD-5
+     - medium
+     - With en low the block draws 24.6 nA at typical and 283 nA at fast_1p32V_70C: the PMOS parking devices feed the leakage of the off mirrors, and the trim mirror's disable inverter feeds gate leakage into XMDI.
+     - Not built yet. Nodes are to be parked so that no DC path remains, with the power-down work.
+     - No row yet. Listed in signoff/pending (off-current). ``enable`` prints off_supply_na, 23.7 nA at typical and 266 nA at fast_1p32V_70C in the run of 2026-12-23 03:22 UTC.
+   * - RD-6
+     - medium
+     - The model does not run in Verilator 5 (its $sscanf with a trailing %s reads every line as a comment), accepts a parameter file from another corner silently, and gives full current the instant en rises.
+     - Not built yet. A parse that both simulators read, the corner and its code in the file and checked, and the start-up and restart delays in the model.
+     - No run yet. Listed in signoff/pending (model-simulators).
+   * - RD-7
+     - medium
+     - The MN4 short kills the block, so model_tc fails because the model bench prints nothing, not because the model's figure moves.
+     - Not built yet. A second core slip that leaves the block live and moves model_tc past its limit.
+     - No run yet. Listed in signoff/pending (model-fault).
    * - RD-8
      - low
      - DR-6, DR-9 and SR-1 to SR-3 still said not built, and the loop bench's comment called itrim a full branch copy.
      - Refreshed in this table, and the comment says 0.92 of a branch.
      - This document and ``tb/loop.spice``.
+   * - RD-9
+     - low
+     - Supply rejection is lost above a few hundred hertz (108 %/V near 56 kHz at the sinks) and output noise is 0.37% rms from 1 Hz to 1 MHz at typical. Neither is specified.
+     - Later work: gate-line filtering, and benches for supply rejection against frequency and output noise in the datasheet.
+     - No run yet. Listed in signoff/pending (psr-noise).
    * - PR-5
      - high
      - With the nominal die at 371 ppm/C at slow, all 30 samples under 400 needed a drift sigma near 15 ppm/C, and the larger matched core already slowed the start-up past 100 us.
      - The nominal drift came down first (RD-1), so that a sigma near 100 ppm/C suffices, and the start-up's plan was reviewed with the core's capacitance.
      - ``core`` in signoff/fb_core.toml (row core_tc, 96 to 226 ppm/C on the drawn core in the run of 2026-12-23 01:54 UTC), ``temperature`` (rows tc and tc_mismatch at every corner).
+
+Plan review of the PTAT output and the power-down
+-------------------------------------------------
+
+The same review of the plan read the PTAT output and the power-down, which are not built yet. Its findings are kept here so that the work that builds them answers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - PR-1
+     - high
+     - The PTAT budget quoted V_X's bow from a best straight line, but the row calibrates at one point and fits iptat = k T. On that fit V_X alone is off by 0.91 C at typical, 0.67 C at slow and 5.7 C at fast.
+     - Budget restated on the row's own fit, supply as a row apart, and the PTAT cell's plan to show its one-point error at fast before it is built.
+     - No run yet: the ptat bench's error_c and line_c rows come with fb_ptat (signoff/pending).
+   * - PR-2
+     - high
+     - A conversion resistor's temperature coefficient stays in the reading after one-point calibration: rppd's +170 ppm/K costs 2.7 C at 70 C.
+     - A budget line of 0.3 C, about 20 ppm/K net, for whatever converts the PTAT voltage.
+     - No run yet: error_c at every corner, with fb_ptat.
+   * - PR-3
+     - medium
+     - The 30-die PTAT row (1.5 C) cannot hold with a 1 C systematic error, because an offset on a 63 mV PTAT voltage costs 0.43 to 0.68 C per mV.
+     - Systematic error at typical near 0.5 C, offset sigma near 0.25% of the PTAT voltage, and PTAT lines in the per-device table.
+     - No run yet: the 30-sample ptat row, with fb_ptat.
+   * - PR-4
+     - medium
+     - Own power would book iptat and the PTAT cell's overhead, en_ptat driven like en leaves en low with en_ptat high untested, and iptat settling to 1% is a 3 C error.
+     - iptat subtracted like a source and own power taken with en_ptat low, en_ptat driven from its own level, off-current rows with en_ptat high, iptat settling to 0.1%, and an overhead row.
+     - No run yet: the function, enable and ptat benches' rows, with fb_ptat and the power-down (signoff/pending).
 
 Plan review of the start-up
 ---------------------------

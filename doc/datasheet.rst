@@ -80,7 +80,7 @@ The code is chosen once at 27 C and 1.2 V: it is the code whose mean output over
 Start-up and enable
 -------------------
 
-The core has a stable state at zero current, so a start-up brings it up. While the supply ramps, or when en rises, the start-up pulls the core's PMOS mirror gate vgp and cascode gate vcpc down through a long limiter (about 150 to 260 nA during a ramp). A copy of half the core current charges a 0.22 pF MIM capacitor, and once that node passes a NOR gate's threshold the injection stops. The capacitor then sits at vdd with no current through the copy, so the start-up draws nothing once the core runs (row startup_idle). en low empties the capacitor and holds vgp at vdd, so the next rise of en starts the core again.
+The core has a stable state at zero current, so a start-up brings it up. While the supply ramps, or when en rises, the start-up pulls the core's PMOS mirror gate vgp and cascode gate vcpc down through a long limiter (150 to 260 nA during a ramp in trial runs on the extracted cells, see the failure notes). A copy of half the core current charges a 0.22 pF MIM capacitor, and once that node passes a NOR gate's threshold the injection stops. The capacitor then sits at vdd with no current through the copy, so the start-up draws nothing once the core runs (row startup_idle, at most 0.26 nA in the run of 2026-12-23 03:22 UTC). en low empties the capacitor and holds vgp at vdd, so the next rise of en starts the core again.
 
 The start-up fires once per ramp or rise of en. A supply dip does not re-arm it unless the dip is deep enough to empty the capacitor, but the core itself rides through dips: in the ``supply_dip`` bench the supply falls to 0.3 V for 20 us, and the outputs are back within 1% 98.7, 63.1 and 92.5 us after the supply has recovered at typical, slow and fast (extracted, ``signoff sim`` of 2026-12-23 03:27 UTC). No row holds this case. A core held dead by some other event is restarted by toggling en.
 

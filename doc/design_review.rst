@@ -226,7 +226,7 @@ The drawn and extracted block was measured as an integrator would measure it: lo
    * - RD-2
      - high
      - The tree's NMOS master loop had 26 to 30 degrees of phase margin at every corner, and a 2% step into tn overshot by about 40% and rang on all four sinks. No bench showed any loop's stability.
-     - A 0.49 pF cap_cmim CF across the follower MNF from tn to vgnm, and the follower's bias MNFB at 2.4/11. The tree loop has 72 to 76 degrees.
+     - A 0.49 pF cap_cmim CF across the follower MNF from tn to vgnm, and the follower's bias MNFB at 2.4/11. The tree loop has 72 to 76 degrees (``stability``, run of 2026-12-23 03:22 UTC).
      - ``stability`` cuts the trim, tree and core loops at one gate of a netlist copy at every corner (rows loop_phase_margin, met, and loop_gain_margin, not met because of the core's own loop, see the failure notes). ``tree_step`` repeats the step into tn (6% overshoot, one ring).
    * - RD-3
      - high

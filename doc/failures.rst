@@ -114,7 +114,7 @@ The start-up's sense branch never switched off
 
 The old start-up pulled its node S up with MSP (0.15/40, gate on vss) and held it low with the sense device MSS once V_GR was live, so MSP's current flowed for as long as the core ran: 143 nA at typical, 96 nA at slow and 183 nA at fast, 16% of the own power at typical.
 
-The new start-up has no sense branch. A PMOS copy MCP (1/20, half of I_C) charges node cs, which carries a 12 um x 12 um cap_cmim CS to vss. A NOR of cs and enb drives the injectors' gates (S), so the injection stops once cs passes the NOR's threshold, and S is also low while en is low. Once cs has reached vdd, MCP has no drain-source voltage and carries nothing. The injection runs through a long NMOS limiter MSL (0.15/120) whose gate is S, so no gate of any size sits at vdd after start-up. en low empties cs through two minimum NMOS in series, and the disable PMOS MDP holds vgp at vdd as before. In the ``startup_fast`` bench the start-up draws 0.02 nA at typical and 0.05 nA at typical, 70 C and 1.08 V (``signoff sim`` of 2026-12-23 01:18 UTC, row startup_idle).
+The new start-up has no sense branch. A PMOS copy MCP (1/20, half of I_C) charges node cs, which carries a 12 um x 12 um cap_cmim CS to vss. A NOR of cs and enb drives the injectors' gates (S), so the injection stops once cs passes the NOR's threshold, and S is also low while en is low. Once cs has reached vdd, MCP has no drain-source voltage and carries nothing. The injection runs through a long NMOS limiter MSL (0.15/120) whose gate is S, so no gate of any size sits at vdd after start-up. With an ammeter on MSL in trial runs of the whole block on the extracted cells, the injection peaked at 148 to 259 nA during the 10 us ramps at tt, ss, ff and ff at 0 C. en low empties cs through two minimum NMOS in series, and the disable PMOS MDP holds vgp at vdd as before. In the ``startup_fast`` bench the start-up draws 0.02 nA at typical and 0.05 nA at typical, 70 C and 1.08 V (``signoff sim`` of 2026-12-23 01:18 UTC, row startup_idle).
 
 Start-up trials that were not kept
 ----------------------------------

@@ -35,13 +35,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.magic.log"; exit 1; }
 
 # A missed row still prints its table; a run that printed no figure fails
-function: netlist
+function: netlist layout
 	-signoff sim signoff/fantail_bias.toml function --corner $(CORNER) > build/function.log 2>&1
 	tclsh scripts/table.tcl build/function.log
 	@grep '^row ' build/function.log || true
 
 # One bench at one corner while designing: make bench BENCH=line CORNER=slow_1p08V_0C
-bench: netlist
+bench: netlist layout
 	signoff sim signoff/fantail_bias.toml $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's shortest bench at the crossings of the corners

@@ -1,7 +1,7 @@
 # fantail-bias: netlists, benches and checks
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := fb_core fb_startup fb_cascode_bias fb_trim fb_tree
+CELLS := fb_core fb_startup fb_cascode_bias fb_trim fb_tree fb_ptat
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))

@@ -197,6 +197,77 @@ proc fb::log_gamma {x} {
     return [expr {0.5 * log(2 * acos(-1)) + ($x + 0.5) * log($t) - $t + log($a)}]
 }
 
+# Difference of a value from a reference, in percent of the reference
+proc fb::difference_pct {value reference} {
+    if {$reference == 0} {
+        error "difference from a zero reference"
+    }
+    return [expr {abs(double($value) - $reference) / abs(double($reference)) * 100.0}]
+}
+
+# Largest change of the outputs from one mode (off) to another (on), in percent
+proc fb::mode_change_pct {off on} {
+    if {[llength $off] == 0 || [llength $off] != [llength $on]} {
+        error "mode change needs equal, non-empty lists"
+    }
+    set worst 0.0
+    foreach before $off after $on {
+        if {$before == 0} {
+            error "mode change from a zero current"
+        }
+        set change [expr {abs(double($after) / $before - 1.0) * 100.0}]
+        if {$change > $worst} {set worst $change}
+    }
+    return $worst
+}
+
+# Readings in C of a PTAT current after a one-point calibration, where the
+# current i_cal reads temp_cal
+proc fb::ptat_readings {currents i_cal temp_cal} {
+    if {$i_cal <= 0} {
+        error "calibration current $i_cal is not positive"
+    }
+    set k [expr {$i_cal / ($temp_cal + 273.15)}]
+    return [lmap current $currents {expr {$current / $k - 273.15}}]
+}
+
+# Reading error over a temperature sweep, calibrated at temp_cal (interpolated):
+# {largest magnitude, largest positive, most negative} in C. The calibration
+# point reads exactly, so both extremes start from 0.
+proc fb::ptat_error {temps currents {temp_cal 27.0}} {
+    if {[llength $temps] < 2 || [llength $temps] != [llength $currents]} {
+        error "PTAT error needs two points or more, with as many temperatures as currents"
+    }
+    set i_cal [fb::value_at $temps $currents $temp_cal]
+    set highest 0.0
+    set lowest 0.0
+    foreach temp $temps reading [fb::ptat_readings $currents $i_cal $temp_cal] {
+        set error [expr {$reading - $temp}]
+        if {$error > $highest} {set highest $error}
+        if {$error < $lowest} {set lowest $error}
+    }
+    return [list [expr {max($highest, -$lowest)}] $highest $lowest]
+}
+
+# Spread of the PTAT reading over a supply sweep at temp_cal, calibrated at
+# vdd_cal (interpolated), in C. A vdd_cal up to slack past an end of the sweep
+# is taken at that end, because a corner at the sweep's end supply lands a few
+# nV outside it (its 1 Ohm supply resistor drops another current).
+proc fb::ptat_line_c {vdds currents vdd_cal {temp_cal 27.0} {slack 1e-3}} {
+    if {[llength $vdds] < 2 || [llength $vdds] != [llength $currents]} {
+        error "PTAT line needs two points or more, with as many supplies as currents"
+    }
+    lassign [fb::min_max $vdds] v_low v_high
+    if {$vdd_cal < $v_low && $vdd_cal >= $v_low - $slack} {
+        set vdd_cal $v_low
+    } elseif {$vdd_cal > $v_high && $vdd_cal <= $v_high + $slack} {
+        set vdd_cal $v_high
+    }
+    set i_cal [fb::value_at $vdds $currents $vdd_cal]
+    lassign [fb::min_max [fb::ptat_readings $currents $i_cal $temp_cal]] low high
+    return [expr {$high - $low}]
+}
+
 # Settling after a ramp: the time after ramp_end from which every value stays
 # within tol_pct of its final (last) value. Empty when a final value is below
 # the live threshold, so a dead or half-started block gives no figure.

@@ -10,6 +10,9 @@ set sources {isrc_lna isrc_mix isrc_vco isrc_bb}
 # Half of 250 nA: below this the block counts as dead
 set live_min 125e-9
 
+# iptat counts as dead below 25 nA
+set ptat_min 25e-9
+
 # Columns as the decks write them with wrdata
 proc current {name} {return "i(vm_$name)"}
 proc node {name} {return "v(pin_$name)"}
@@ -100,13 +103,14 @@ proc bench_startup_core {folder} {
     }
 }
 
-# Held off by en until 300 us, then enabled: leakage while off, settling after
+# Held off by en until 300 us, then enabled: leakage while off (iptat too,
+# with en_ptat high), settling after
 proc bench_enable {folder} {
     global outputs live_min
     set table [fb::read_table [file join $folder enable.dat]]
     set times [fb::column $table time]
     set worst 0.0
-    foreach name $outputs {
+    foreach name [concat $outputs iptat] {
         set off [expr {abs([fb::value_at $times [fb::column $table [current $name]] 290e-6])}]
         if {$off > $worst} {set worst $off}
     }
@@ -275,6 +279,203 @@ proc bench_tree_step {folder} {
     fb::figure rings $most_rings
 }
 
+proc in_na {current} {
+    return [format %.4g [expr {$current * 1e9}]]
+}
+
+# A table that must hold every one of columns, each once
+proc read_columns {folder file columns} {
+    set path [file join $folder $file]
+    set table [fb::read_table $path]
+    set length [llength [scale $table]]
+    foreach column $columns {
+        if {![dict exists $table $column]} {
+            error "$path has no column $column"
+        }
+        if {[llength [dict get $table $column]] != $length} {
+            error "$path names $column more than once"
+        }
+    }
+    return $table
+}
+
+# A sweep cut short would leave its worst points out, so it fails
+proc require_span {folder file values low high unit} {
+    lassign [fb::min_max $values] first last
+    set slack [expr {1e-6 * ($high - $low)}]
+    if {$first > $low + $slack || $last < $high - $slack} {
+        error [format "%s sweeps %g to %g %s, not %g to %g %s" [file join $folder $file] $first $last $unit $low $high $unit]
+    }
+}
+
+# Columns of a table that show a dead block. Each check holds columns and the
+# least current they may carry, judged on the last row (end) or on the lowest
+# point (min).
+proc weak_columns {file table over args} {
+    set weak {}
+    foreach check $args {
+        lassign $check columns limit
+        foreach column $columns {
+            set values [fb::column $table $column]
+            if {$over eq "end"} {
+                set value [lindex $values end]
+                set where "ends at"
+            } else {
+                set value [lindex [fb::min_max $values] 0]
+                set where "falls to"
+            }
+            if {$value < $limit} {
+                lappend weak "$file $column $where [in_na $value] nA (under [in_na $limit] nA)"
+            }
+        }
+    }
+    return $weak
+}
+
+# Prints why figures are left out; true when there is a reason
+proc withheld {figures reasons} {
+    if {[llength $reasons] == 0} {
+        return 0
+    }
+    puts "no [join $figures {, }]: [join $reasons {; }]"
+    return 1
+}
+
+# The PTAT output: with en_ptat high from the ramp (high), raised at 300 us
+# (rise) and held low (low), then its reading over temperature and supply
+proc bench_ptat {folder} {
+    global outputs sources live_min ptat_min
+    set iptat [current iptat]
+    set own [current ptat]
+    set bias [currents $outputs]
+
+    # Every table and column is read before any figure, so that a broken deck
+    # fails even where a dead block would leave its figures out
+    set transient [concat time $iptat $own -i(vsupply) v(vdd) $bias]
+    set low [read_columns $folder ptat_low.dat $transient]
+    set rise [read_columns $folder ptat_rise.dat $transient]
+    set high [read_columns $folder ptat_high.dat $transient]
+    set temp [read_columns $folder ptat_temp.dat [concat temp-sweep $iptat $bias]]
+    set dc [read_columns $folder ptat_dc.dat [list v-sweep $iptat]]
+    set line [read_columns $folder ptat_line.dat [list v-sweep v(vdd) $iptat]]
+    set points [llength [fb::column $dc $iptat]]
+    if {$points != 1} {
+        error "[file join $folder ptat_dc.dat] holds $points points, not one"
+    }
+    require_span $folder ptat_temp.dat [fb::column $temp temp-sweep] 0 70 C
+    require_span $folder ptat_line.dat [fb::column $line v-sweep] 1.08 1.32 V
+    set end_low [lindex [fb::column $low time] end]
+    set end_rise [lindex [fb::column $rise time] end]
+    if {abs($end_low - $end_rise) > 1e-9 * abs($end_rise)} {
+        error [format "ptat_low.dat ends at %g s and ptat_rise.dat at %g s" $end_low $end_rise]
+    }
+
+    # dead blocks
+    set bias_check [list $bias $live_min]
+    set iptat_check [list [list $iptat] $ptat_min]
+    set dead_low [weak_columns ptat_low.dat $low end $bias_check]
+    set dead_rise [weak_columns ptat_rise.dat $rise end $bias_check $iptat_check]
+    set dead_high [weak_columns ptat_high.dat $high end $bias_check $iptat_check]
+    set dead_temp [weak_columns ptat_temp.dat $temp min $bias_check $iptat_check]
+    set dead_dc [weak_columns ptat_dc.dat $dc end $iptat_check]
+    set dead_line [weak_columns ptat_line.dat $line min $iptat_check]
+
+    # en_ptat high from the ramp
+    if {![withheld {iptat_na overhead_na own_ptat_uw settle_ramp_us} $dead_high]} {
+        set i_high [lindex [fb::column $high $iptat] end]
+        fb::figure iptat_na [expr {$i_high * 1e9}]
+        fb::figure overhead_na [expr {([lindex [fb::column $high $own] end] - $i_high) * 1e9}]
+        set vdd [lindex [fb::column $high v(vdd)] end]
+        set vdd_current [lindex [fb::column $high -i(vsupply)] end]
+        set delivered [concat [final_values $high [currents $sources]] $i_high]
+        fb::figure own_ptat_uw [fb::own_power_uw $vdd $vdd_current $delivered]
+        fb::figure settle_ramp_us [fb::settle_us [fb::column $high time] [list [fb::column $high $iptat]] 10e-6 0.1 $ptat_min]
+    }
+
+    # en_ptat raised at 300 us
+    if {![withheld {off_na settle_en_us} $dead_rise]} {
+        set times [fb::column $rise time]
+        set off [expr {abs([fb::value_at $times [fb::column $rise $iptat] 290e-6]) + abs([fb::value_at $times [fb::column $rise $own] 290e-6])}]
+        fb::figure off_na [expr {$off * 1e9}]
+        fb::figure settle_en_us [fb::settle_us $times [list [fb::column $rise $iptat]] 300e-6 0.1 $ptat_min]
+    }
+
+    # Bias outputs with iptat off and on. A low run whose iptat is on would
+    # compare the block with itself and read no change.
+    set reasons [concat $dead_low $dead_rise]
+    set i_off [lindex [fb::column $low $iptat] end]
+    if {$i_off >= $ptat_min} {
+        lappend reasons "ptat_low.dat $iptat is still [in_na $i_off] nA at the end with en_ptat low"
+    }
+    if {![withheld mode_pct $reasons]} {
+        fb::figure mode_pct [fb::mode_change_pct [final_values $low $bias] [final_values $rise $bias]]
+    }
+
+    # The DC sweeps must start from the transient's operating point
+    set reasons [concat $dead_high $dead_dc]
+    if {[llength $reasons] == 0} {
+        set i_dc [lindex [fb::column $dc $iptat] 0]
+        set i_high [lindex [fb::column $high $iptat] end]
+        set apart [fb::difference_pct $i_dc $i_high]
+        if {$apart > 0.1} {
+            lappend reasons "ptat_dc.dat gives [in_na $i_dc] nA, [format %.3g $apart]% from the [in_na $i_high] nA at the end of ptat_high.dat (over 0.1%)"
+        }
+    }
+    if {[withheld {error_c error_hi_c error_lo_c line_c} $reasons]} {
+        return
+    }
+
+    # one-point calibration at 27 C
+    if {![withheld {error_c error_hi_c error_lo_c} $dead_temp]} {
+        lassign [fb::ptat_error [fb::column $temp temp-sweep] [fb::column $temp $iptat]] largest highest lowest
+        fb::figure error_c $largest
+        fb::figure error_hi_c $highest
+        fb::figure error_lo_c $lowest
+    }
+    if {![withheld line_c $dead_line]} {
+        set vdd_corner [lindex [fb::column $high v(vdd)] end]
+        fb::figure line_c [fb::ptat_line_c [fb::column $line v(vdd)] [fb::column $line $iptat] $vdd_corner]
+    }
+}
+
+# The temperature error alone, for the sampled row: a settled ramp with en_ptat
+# high, the DC point against it, then the sweep
+proc bench_ptat_error {folder} {
+    global outputs live_min ptat_min
+    set iptat [current iptat]
+    set bias [currents $outputs]
+    set high [read_columns $folder ptat_high.dat [concat time $iptat $bias]]
+    set temp [read_columns $folder ptat_temp.dat [concat temp-sweep $iptat $bias]]
+    set dc [read_columns $folder ptat_dc.dat [list v-sweep $iptat]]
+    set points [llength [fb::column $dc $iptat]]
+    if {$points != 1} {
+        error "[file join $folder ptat_dc.dat] holds $points points, not one"
+    }
+    require_span $folder ptat_temp.dat [fb::column $temp temp-sweep] 0 70 C
+
+    set bias_check [list $bias $live_min]
+    set iptat_check [list [list $iptat] $ptat_min]
+    set reasons [concat \
+        [weak_columns ptat_high.dat $high end $bias_check $iptat_check] \
+        [weak_columns ptat_dc.dat $dc end $iptat_check] \
+        [weak_columns ptat_temp.dat $temp min $bias_check $iptat_check]]
+    if {[llength $reasons] == 0} {
+        set i_dc [lindex [fb::column $dc $iptat] 0]
+        set i_high [lindex [fb::column $high $iptat] end]
+        set apart [fb::difference_pct $i_dc $i_high]
+        if {$apart > 0.1} {
+            lappend reasons "ptat_dc.dat gives [in_na $i_dc] nA, [format %.3g $apart]% from the [in_na $i_high] nA at the end of ptat_high.dat (over 0.1%)"
+        }
+    }
+    if {[withheld {error_c error_hi_c error_lo_c} $reasons]} {
+        return
+    }
+    lassign [fb::ptat_error [fb::column $temp temp-sweep] [fb::column $temp $iptat]] largest highest lowest
+    fb::figure error_c $largest
+    fb::figure error_hi_c $highest
+    fb::figure error_lo_c $lowest
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_DIR)}]
 switch -- $bench {
@@ -290,6 +491,8 @@ switch -- $bench {
     mismatch {bench_mismatch $folder}
     loop {bench_loop $folder}
     tree_step {bench_tree_step $folder}
+    ptat {bench_ptat $folder}
+    ptat_error {bench_ptat_error $folder}
     default {
         puts stderr "unknown bench '$bench'"
         exit 2

@@ -20,6 +20,8 @@ set settle_tolerance 0.5e-3
 #   tree: the follower MNF, tn's only gate, from tn to vgnm, which the sinks share
 #   core: the diode MP2 under its cascode MC2; MP1, MP3 and the copies stay
 #     on vgp, so the core's own positive loop stays closed around the cut
+#   ptat: MD, the flipped follower that holds MB at its sink current, from db
+#     to MD; MO stays on db, so the output copy keeps its load
 # With MP2's gate cut, that positive loop has lost its diode load and
 # latches, so the core's cut loop has one right-half-plane pole (poles 1)
 # and its T is negative at DC.
@@ -27,6 +29,7 @@ set loops {
     trim {cell fb_trim instance xtrim model sg13_lv_nmos gate itrim diffusion {vdd vgt} node xdut.itrim poles 0}
     tree {cell fb_tree instance xtree model sg13_lv_nmos gate tn diffusion {vdd vgnm} node xdut.xtree.tn poles 0}
     core {cell fb_core instance xcore model sg13_lv_pmos gate vgp diffusion {vdd p2} node xdut.vgp poles 1}
+    ptat {cell fb_ptat instance xptat model sg13_hv_nmos gate db diffusion {sd vss} node xdut.xptat.db poles 0}
 }
 
 # Core and bias nodes whose operating point the AC runs must share with the
@@ -34,6 +37,7 @@ set loops {
 set nodes {
     xdut.vgp xdut.vgr xdut.vcpc xdut.xcore.vgn xdut.xcore.vgc xdut.xcore.vx
     xdut.itrim xdut.xtrim.vgt xdut.vcn xdut.vcp xdut.iset xdut.xtree.tn xdut.xtree.vgnm
+    xdut.xptat.g xdut.xptat.s xdut.xptat.nd xdut.xptat.q
 }
 
 proc fail {message} {
@@ -50,7 +54,7 @@ proc read_file {path} {
 
 proc deck {title netlist body control} {
     global env block
-    return "* $title\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n$block\n.param ramp=10u code=32\n$body\n.options method=gear reltol=1e-4\n\n.control\nset wr_singlescale\nset wr_vecnames\n$control\n.endc\n.end\n"
+    return "* $title\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n$block\n.param ramp=10u code=32 ptat_on=1\n$body\n.options method=gear reltol=1e-4\n\n.control\nset wr_singlescale\nset wr_vecnames\n$control\n.endc\n.end\n"
 }
 
 set block [fb::inline_deck tb/block_pins.spice $root][fb::inline_deck tb/loads.spice $root]

@@ -43,10 +43,25 @@ proc tables::read_toml {path} {
         {^([\w-]+)\s*=\s*(SCALAR|\[\s*(?:(?:SCALAR)\s*,\s*)*(?:SCALAR)?\s*\]|\{\s*(?:[\w-]+\s*=\s*(?:SCALAR)\s*,\s*)*[\w-]+\s*=\s*(?:SCALAR)\s*\})\s*(?:#.*)?$}]
     set sections [list [list "" {}]]
     set number 0
+    set pending ""
     foreach line [split [read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # An array that opens on its key's line and closes on a later one
+        if {$pending ne ""} {
+            append pending " " [regsub {\s*#[^"]*$} $line ""]
+            if {[string index [string trimright $pending] end] ne "\]"} {
+                continue
+            }
+            set line $pending
+            set pending ""
+        } elseif {[regexp {^[\w-]+\s*=\s*\[[^\]]*$} $line]} {
+            set pending [regsub {\s*#[^"]*$} $line ""]
+            set start $number
             continue
         }
         if {[regexp {^(\[\[[\w.-]+\]\]|\[[\w.-]+\])\s*(?:#.*)?$} $line -> header]} {
@@ -61,6 +76,9 @@ proc tables::read_toml {path} {
         } else {
             error "$path line $number cannot be read: $line"
         }
+    }
+    if {$pending ne ""} {
+        error "$path line $start cannot be read: $pending"
     }
     return $sections
 }

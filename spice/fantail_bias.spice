@@ -1,21 +1,22 @@
 * fantail-bias top level
 
-.subckt fantail_bias vdd vss en trim0 trim1 trim2 trim3 trim4 trim5
-+ isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb
-xblock vdd vdd vss en trim0 trim1 trim2 trim3 trim4 trim5
-+ isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb
+.subckt fantail_bias vdd vss en en_ptat trim0 trim1 trim2 trim3 trim4 trim5
++ isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb iptat
+xblock vdd vdd vdd vss en en_ptat trim0 trim1 trim2 trim3 trim4 trim5
++ isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb iptat
 + fantail_bias_split
 .ends
 
-* The same block with the start-up's supply pin brought out, so that a
-* testbench can read the start-up's own current
-.subckt fantail_bias_split vdd vdd_startup vss en trim0 trim1 trim2 trim3 trim4 trim5
-+ isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb
+* The same block with the start-up's and the PTAT output's supply pins brought
+* out, so that a testbench can read their own currents
+.subckt fantail_bias_split vdd vdd_startup vdd_ptat vss en en_ptat trim0 trim1 trim2 trim3 trim4 trim5
++ isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb iptat
 
 xcore vdd vss vgp vgr vcpc itrim vcn fb_core
 xstartup en vdd_startup vss vgp vcpc fb_startup
 xcascode vdd vss vcn vcp fb_cascode_bias
 xtrim vdd vss en itrim iset vcn trim0 trim1 trim2 trim3 trim4 trim5 fb_trim
+xptat vdd_ptat vss en en_ptat vgp vgr vcn vcp iptat fb_ptat
 xtree vdd vss en iset vcp isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb fb_tree
 
 * Wire loads between blocks, estimated from the floorplan (about 0.1 fF/um)

@@ -7,7 +7,7 @@
 * typical, 70 C and 1.08 V stopped on a time step too small at 4.6 us.
 .options rshunt=1e12
 
-.param ramp=10u code=32 en_on=1 en_rise=1
+.param ramp=10u code=32 en_on=1 en_rise=1 ptat_on=0 ptat_rise=1
 
 * supply, and the load supply that follows it. The dip at dip_at (1 s,
 * after every run, unless a bench moves it) falls to dip_v in 10 us, stays
@@ -27,6 +27,13 @@ vcode code 0 dc {code}
 ven en_level 0 dc {en_on} pwl(0 {en_on} {en_rise} {en_on} {en_rise+1u} 1)
 ben en_drive 0 v = v(supply) * v(en_level)
 ren en_drive en 1k
+
+* en_ptat from its own level, independent of en: low by default, so that own
+* power is taken with the PTAT output off; ptat_on=1 holds it high from the
+* start, and ptat_on=0 with ptat_rise raises it at that time in 1 us
+vptat ptat_level 0 dc {ptat_on} pwl(0 {ptat_on} {ptat_rise} {ptat_on} {ptat_rise+1u} 1)
+bptat ptat_drive 0 v = v(supply) * v(ptat_level)
+rptat ptat_drive en_ptat 1k
 bt0 t0_drive 0 v = v(supply) * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
 bt1 t1_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 bt2 t2_drive 0 v = v(supply) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
@@ -40,8 +47,9 @@ rt3 t3_drive trim3 1k
 rt4 t4_drive trim4 1k
 rt5 t5_drive trim5 1k
 
-* the start-up's supply on its own ammeter
+* the start-up's and the PTAT output's supplies on their own ammeters
 vm_startup vdd vdd_startup 0
-xdut vdd vdd_startup 0 en trim0 trim1 trim2 trim3 trim4 trim5
-+ pin_isnk_lna pin_isnk_mix pin_isnk_vco pin_isnk_bb pin_isrc_lna pin_isrc_mix pin_isrc_vco pin_isrc_bb
+vm_ptat vdd vdd_ptat 0
+xdut vdd vdd_startup vdd_ptat 0 en en_ptat trim0 trim1 trim2 trim3 trim4 trim5
++ pin_isnk_lna pin_isnk_mix pin_isnk_vco pin_isnk_bb pin_isrc_lna pin_isrc_mix pin_isrc_vco pin_isrc_bb pin_iptat
 + fantail_bias_split

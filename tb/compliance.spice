@@ -14,6 +14,7 @@ vm_isrc_lna pin_isrc_lna source_level 0
 vm_isrc_mix pin_isrc_mix source_level 0
 vm_isrc_vco pin_isrc_vco source_level 0
 vm_isrc_bb pin_isrc_bb source_level 0
+vm_iptat pin_iptat source_level 0
 
 .control
 set wr_singlescale

@@ -19,3 +19,6 @@ xl_isrc_lna vload load_isrc_lna 0 next_stage_source
 xl_isrc_mix vload load_isrc_mix 0 next_stage_source
 xl_isrc_vco vload load_isrc_vco 0 next_stage_source
 xl_isrc_bb vload load_isrc_bb 0 next_stage_source
+
+vm_iptat pin_iptat load_iptat 0
+xl_iptat vload load_iptat 0 next_stage_source

@@ -335,7 +335,10 @@ test bench-tree-step-dead {sinks below half of 250 nA give no step figures} -bod
     exec tclsh $measure tree_step $folder
 } -match glob -result {*no step figures}
 
-test bench-enable {leakage before en rises, settling after} -body {
+test bench-enable {leakage before en rises, settling after} -setup {
+    set iptat_off 0.5e-9
+    set expected 2
+} -body {
     set folder [file join $scratch enable]
     file mkdir $folder
     set rows {}
@@ -344,13 +347,33 @@ test bench-enable {leakage before en rises, settling after} -body {
         set row [list $t [expr {$off ? 40e-9 : 900e-9}]]
         foreach k {1 2 3 4 5 6 7 8} {lappend row [expr {$off ? $k * 0.1e-9 : $on}]}
         if {$off} {lset row 3 -2e-9}
+        lappend row [expr {$off ? $iptat_off : 100e-9}]
         lappend rows $row
     }
-    write_table [file join $folder enable.dat] [concat time -i(vsupply) $current_names] $rows
+    write_table [file join $folder enable.dat] [concat time -i(vsupply) $current_names i(vm_iptat)] $rows
     set out [exec tclsh $measure enable $folder]
-    list [regexp -line {^off_max_na = 2\.?0*$} $out] [regexp -line {^off_supply_na = 40} $out] \
+    list [regexp -line "^off_max_na = $expected\$" $out] [regexp -line {^off_supply_na = 40} $out] \
         [regexp -line {^on_settle_us = 20\.?0*$} $out]
 } -result {1 1 1}
+
+test bench-enable-iptat {iptat off with en low counts as an output} -setup {
+    set iptat_off -3e-9
+    set expected 3
+} -body {
+    set folder [file join $scratch enable_iptat]
+    file mkdir $folder
+    set rows {}
+    foreach t {0 280e-6 300e-6 320e-6 350e-6 700e-6} on {0 0 0 200e-9 250.5e-9 250e-9} {
+        set off [expr {$t <= 300e-6 ? 1 : 0}]
+        set row [list $t [expr {$off ? 40e-9 : 900e-9}]]
+        foreach k {1 2 3 4 5 6 7 8} {lappend row [expr {$off ? $k * 0.1e-9 : $on}]}
+        if {$off} {lset row 3 -2e-9}
+        lappend row [expr {$off ? $iptat_off : 100e-9}]
+        lappend rows $row
+    }
+    write_table [file join $folder enable.dat] [concat time -i(vsupply) $current_names i(vm_iptat)] $rows
+    regexp -line "^off_max_na = $expected\$" [exec tclsh $measure enable $folder]
+} -result 1
 
 test bench-startup-idle {the start-up's supply current from the last row, once the block settles} -body {
     set folder [file join $scratch startup_idle]
@@ -481,6 +504,307 @@ test largest-error-zero {an error against zero current fails} -body {
 test largest-error-lengths {lists of unequal length fail} -body {
     fb::largest_error_pct {1 2} {1}
 } -returnCodes error -result {error needs equal, non-empty lists}
+
+# PTAT reading after a one-point calibration at 27 C
+proc kelvin_line {temps offset} {
+    lmap t $temps {expr {50e-9 / 300.15 * ($t + 273.15 + $offset)}}
+}
+set ptat_temps {}
+for {set t 0} {$t <= 70} {incr t} {lappend ptat_temps $t}
+
+test ptat-error-proportional {a current proportional to kelvin reads without error} -body {
+    lmap value [fb::ptat_error $ptat_temps [kelvin_line $ptat_temps 0.0]] {expr {abs($value) < 1e-9}}
+} -result {1 1 1}
+
+# With I = c (T + b) and k = c (300.15 + b) / 300.15 the error is
+# b (300.15 - T) / (300.15 + b), T in kelvin: largest at 0 C one way, 70 C the other
+test ptat-error-intercept {a known intercept of either sign gives the analytic errors} -body {
+    set results {}
+    foreach offset {10.0 -10.0} {
+        set at_0 [expr {$offset * 27.0 / (300.15 + $offset)}]
+        set at_70 [expr {$offset * -43.0 / (300.15 + $offset)}]
+        lassign [fb::ptat_error $ptat_temps [kelvin_line $ptat_temps $offset]] largest highest lowest
+        lappend results [near $largest [expr {max(abs($at_0), abs($at_70))}] 1e-6] \
+            [near $highest [expr {max($at_0, $at_70)}] 1e-6] [near $lowest [expr {min($at_0, $at_70)}] 1e-6]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test ptat-error-interpolated {27 C between the points is interpolated, in either sweep order} -body {
+    set temps {0 10 20 30 40 50 60 70}
+    set expected [expr {10.0 * 27.0 / 310.15}]
+    list [near [lindex [fb::ptat_error $temps [kelvin_line $temps 10.0]] 1] $expected 1e-6] \
+        [near [lindex [fb::ptat_error [lreverse $temps] [kelvin_line [lreverse $temps] 10.0]] 1] $expected 1e-6]
+} -result {1 1}
+
+test ptat-error-outside {a sweep that misses 27 C fails} -body {
+    fb::ptat_error {30 40 50} [kelvin_line {30 40 50} 0.0]
+} -returnCodes error -match glob -result {*outside the data}
+
+test ptat-error-dead {a dead calibration current fails} -body {
+    fb::ptat_error {0 27 70} {0 0 0}
+} -returnCodes error -result {calibration current 0.0 is not positive}
+
+test ptat-error-lengths {more temperatures than currents fail} -body {
+    fb::ptat_error {0 27 70} {1e-9 2e-9}
+} -returnCodes error -match glob -result {PTAT error needs*}
+
+# 2 %/V reads 300.15 K x 2% x 0.24 V across the sweep when calibrated at
+# 1.2 V, and that divided by 1 + 2% x 0.12 V when calibrated at 1.32 V
+test ptat-line {the reading's spread over supply, by the calibration point and either slope} -body {
+    set vdds {1.08 1.14 1.2 1.26 1.32}
+    set rising [lmap v $vdds {expr {50e-9 * (1 + 0.02 * ($v - 1.2))}}]
+    set falling [lmap v $vdds {expr {50e-9 * (1 - 0.02 * ($v - 1.2))}}]
+    list [near [fb::ptat_line_c $vdds $rising 1.2] [expr {300.15 * 0.02 * 0.24}] 1e-6] \
+        [near [fb::ptat_line_c $vdds $rising 1.32] [expr {300.15 * 0.02 * 0.24 / 1.0024}] 1e-6] \
+        [near [fb::ptat_line_c $vdds $falling 1.2] [expr {300.15 * 0.02 * 0.24}] 1e-6]
+} -result {1 1 1}
+
+test ptat-line-outside {a calibration supply 10 mV outside the sweep fails} -body {
+    fb::ptat_line_c {1.08 1.32} {50e-9 51e-9} 1.33
+} -returnCodes error -match glob -result {*outside the data}
+
+test ptat-line-end {a calibration supply 1 uV past either end is taken at that end} -body {
+    set vdds {1.079998 1.2 1.319998}
+    set currents {49e-9 50e-9 51e-9}
+    list [near [fb::ptat_line_c $vdds $currents 1.079997] [expr {300.15 * 2.0 / 49.0}] 1e-9] \
+        [near [fb::ptat_line_c $vdds $currents 1.319999] [expr {300.15 * 2.0 / 51.0}] 1e-9]
+} -result {1 1}
+
+test mode-change {the worst output in either order, measured on the off value} -body {
+    list [near [fb::mode_change_pct {250e-9 250e-9 250e-9} {251e-9 250e-9 247.5e-9}] 1.0 1e-6] \
+        [near [fb::mode_change_pct {250e-9 250e-9 250e-9} {247.5e-9 250e-9 251e-9}] 1.0 1e-6] \
+        [near [fb::mode_change_pct {250e-9} {200e-9}] 20.0 1e-6] \
+        [near [fb::mode_change_pct {200e-9} {250e-9}] 25.0 1e-6]
+} -result {1 1 1 1}
+
+test mode-change-zero {a zero off current fails} -body {
+    fb::mode_change_pct {0 250e-9} {250e-9 250e-9}
+} -returnCodes error -result {mode change from a zero current}
+
+test mode-change-lengths {lists of unequal length fail} -body {
+    fb::mode_change_pct {250e-9 250e-9} {250e-9}
+} -returnCodes error -result {mode change needs equal, non-empty lists}
+
+test difference-pct {the difference in percent of the reference, either side} -body {
+    list [near [fb::difference_pct 50.1e-9 50e-9] 0.2 1e-6] [near [fb::difference_pct 49.9e-9 50e-9] 0.2 1e-6]
+} -result {1 1}
+
+# PTAT bench tables. iptat reaches 50 nA and the PTAT cell draws 12 nA more
+# when on, 1.5 nA when off. The high run leaves 0.1% last at 30 us (20 us
+# after the ramp), the rise run at 330 us (30 us after en_ptat). At 290 us the
+# off cell reads -0.2 nA at iptat and 1.5 nA at its supply.
+set ptat_columns [concat time i(vm_iptat) i(vm_ptat) -i(vsupply) v(vdd) $current_names]
+proc ptat_transient {path run args} {
+    global ptat_columns
+    set options [dict merge {-scale 1.0 -ends {}} $args]
+    if {$run eq "high"} {
+        set times {0 5e-6 10e-6 20e-6 30e-6 40e-6 100e-6 400e-6}
+        set iptat {0 20 40 49 49.9 50.04 50 50}
+    } else {
+        set times {0 10e-6 100e-6 290e-6 300e-6 301e-6 310e-6 330e-6 350e-6 400e-6 600e-6}
+        set iptat {0 -0.2 -0.2 -0.2 -0.2 10 45 49.8 50.03 50 50}
+        if {$run eq "low"} {
+            set iptat [lrepeat [llength $times] -0.2]
+        }
+    }
+    if {[dict exists $options -iptat]} {
+        set iptat [dict get $options -iptat]
+    }
+    set rows {}
+    foreach t $times i $iptat {
+        set i [expr {$i * 1e-9 * [dict get $options -scale]}]
+        set on [expr {$run eq "high" || ($run eq "rise" && $t > 300e-6)}]
+        set own [expr {$on ? $i + 12e-9 : 1.5e-9}]
+        set bias [expr {$t == 0 ? [lrepeat 8 0] : [lrepeat 8 250e-9]}]
+        lappend rows [concat $t $i $own [expr {$t == 0 ? 0 : 2.1e-6}] [expr {$t == 0 ? 0 : 1.2}] $bias]
+    }
+    if {[dict get $options -ends] ne ""} {
+        lset rows end [concat [lrange [lindex $rows end] 0 4] [dict get $options -ends]]
+    }
+    write_table $path $ptat_columns $rows
+}
+
+# iptat 10 K off proportional over 0 to 70 C, and 2 %/V about 1.2 V at v(vdd),
+# which sits 10 mV under the swept source
+proc ptat_tables {folder} {
+    global current_names
+    file mkdir $folder
+    ptat_transient [file join $folder ptat_low.dat] low
+    ptat_transient [file join $folder ptat_rise.dat] rise -ends {251e-9 250e-9 250e-9 250e-9 250e-9 250e-9 247.5e-9 250e-9}
+    ptat_transient [file join $folder ptat_high.dat] high
+    set rows {}
+    for {set t 0} {$t <= 70} {incr t} {
+        lappend rows [concat $t [expr {50e-9 / 300.15 * ($t + 283.15)}] [lrepeat 8 250e-9]]
+    }
+    write_table [file join $folder ptat_temp.dat] [concat temp-sweep i(vm_iptat) $current_names] $rows
+    write_table [file join $folder ptat_dc.dat] {v-sweep i(vm_iptat)} {{1.201 50.02e-9}}
+    set rows {}
+    foreach v {1.08 1.12 1.16 1.2 1.24 1.28 1.32} {
+        set vdd [expr {$v - 0.01}]
+        lappend rows [list $v $vdd [expr {50e-9 * (1 + 0.02 * ($vdd - 1.2))}]]
+    }
+    write_table [file join $folder ptat_line.dat] {v-sweep v(vdd) i(vm_iptat)} $rows
+}
+
+proc figures {out} {
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Own power 1.2 V x (2.1 uA - 4 x 250 nA - 50 nA), the line spread 300.15 K
+# x 2% x 0.24 V, and the errors 10 K x (300.15 K - T) / 310.15 K at 0 and 70 C
+test bench-ptat {every PTAT figure from live tables} -body {
+    set folder [file join $scratch ptat]
+    ptat_tables $folder
+    set values [figures [exec tclsh $measure ptat $folder]]
+    set expected [dict create iptat_na 50 overhead_na 12 own_ptat_uw 1.26 settle_ramp_us 20 \
+        off_na 1.7 settle_en_us 30 mode_pct 1 \
+        error_c [expr {430.0 / 310.15}] error_hi_c [expr {270.0 / 310.15}] error_lo_c [expr {-430.0 / 310.15}] \
+        line_c [expr {300.15 * 0.02 * 0.24}]]
+    set results [list [lsort [dict keys $values]]]
+    dict for {name value} $expected {
+        if {![dict exists $values $name] || ![near [dict get $values $name] $value 1e-5]} {
+            lappend results "$name = [expr {[dict exists $values $name] ? [dict get $values $name] : {none}}], not $value"
+        }
+    }
+    set results
+} -result {{error_c error_hi_c error_lo_c iptat_na line_c mode_pct off_na overhead_na own_ptat_uw settle_en_us settle_ramp_us}}
+
+test bench-ptat-dead-iptat {iptat dead in the high run leaves out its figures and the DC ones} -body {
+    set folder [file join $scratch ptat_dead_iptat]
+    ptat_tables $folder
+    ptat_transient [file join $folder ptat_high.dat] high -scale 0.2
+    set out [exec tclsh $measure ptat $folder]
+    list [lsort [dict keys [figures $out]]] \
+        [regexp -line {^no iptat_na, overhead_na, own_ptat_uw, settle_ramp_us: ptat_high.dat i\(vm_iptat\) ends at 10 nA} $out] \
+        [regexp -line {^no error_c, error_hi_c, error_lo_c, line_c: ptat_high.dat} $out]
+} -result {{mode_pct off_na settle_en_us} 1 1}
+
+test bench-ptat-dead-output {a bias output dead at the end of the rise run leaves out its figures} -body {
+    set folder [file join $scratch ptat_dead_output]
+    ptat_tables $folder
+    ptat_transient [file join $folder ptat_rise.dat] rise -ends {250e-9 250e-9 250e-9 250e-9 250e-9 100e-9 250e-9 250e-9}
+    set out [exec tclsh $measure ptat $folder]
+    list [lsort [dict keys [figures $out]]] [regexp -line {^no off_na, settle_en_us: ptat_rise.dat i\(vm_isrc_mix\) ends at 100 nA} $out] \
+        [regexp -line {^no mode_pct: ptat_rise.dat i\(vm_isrc_mix\)} $out]
+} -result {{error_c error_hi_c error_lo_c iptat_na line_c overhead_na own_ptat_uw settle_ramp_us} 1 1}
+
+test bench-ptat-low-on {a low run with iptat on gives no mode change} -body {
+    set folder [file join $scratch ptat_low_on]
+    ptat_tables $folder
+    ptat_transient [file join $folder ptat_low.dat] low -iptat {0 50 50 50 50 50 50 50 50 50 50}
+    set out [exec tclsh $measure ptat $folder]
+    list [dict exists [figures $out] mode_pct] [regexp -line {^no mode_pct: ptat_low.dat i\(vm_iptat\) is still 50 nA} $out]
+} -result {0 1}
+
+test bench-ptat-dead-sweep {an output that falls low at one temperature gives no error figures} -body {
+    set folder [file join $scratch ptat_dead_sweep]
+    ptat_tables $folder
+    set rows {}
+    for {set t 0} {$t <= 70} {incr t} {
+        lappend rows [concat $t 50e-9 [lrepeat 2 250e-9] [expr {$t == 0 ? 100e-9 : 250e-9}] [lrepeat 5 250e-9]]
+    }
+    write_table [file join $folder ptat_temp.dat] [concat temp-sweep i(vm_iptat) $current_names] $rows
+    set out [exec tclsh $measure ptat $folder]
+    list [lmap name {error_c error_hi_c error_lo_c line_c} {dict exists [figures $out] $name}] \
+        [regexp -line {^no error_c, error_hi_c, error_lo_c: ptat_temp.dat i\(vm_isnk_vco\) falls to 100 nA} $out]
+} -result {{0 0 0 1} 1}
+
+test bench-ptat-dc {an operating point 0.2% from the transient gives no error or line figure} -body {
+    set folder [file join $scratch ptat_dc]
+    ptat_tables $folder
+    write_table [file join $folder ptat_dc.dat] {v-sweep i(vm_iptat)} {{1.201 50.1e-9}}
+    set out [exec tclsh $measure ptat $folder]
+    list [lmap name {error_c line_c iptat_na} {dict exists [figures $out] $name}] \
+        [regexp -line {^no error_c, error_hi_c, error_lo_c, line_c: ptat_dc.dat gives 50.1 nA, 0.2% from the 50 nA} $out]
+} -result {{0 0 1} 1}
+
+test bench-ptat-error {the sampled bench gives the error figures alone} -body {
+    set folder [file join $scratch ptat_error]
+    ptat_tables $folder
+    foreach name {ptat_low.dat ptat_rise.dat ptat_line.dat} {file delete [file join $folder $name]}
+    set values [figures [exec tclsh $measure ptat_error $folder]]
+    list [lsort [dict keys $values]] [near [dict get $values error_c] [expr {430.0 / 310.15}] 1e-5] \
+        [near [dict get $values error_lo_c] [expr {-430.0 / 310.15}] 1e-5]
+} -result {{error_c error_hi_c error_lo_c} 1 1}
+
+test bench-ptat-error-dc {the sampled bench gives no figure off its transient's operating point} -body {
+    set folder [file join $scratch ptat_error_dc]
+    ptat_tables $folder
+    write_table [file join $folder ptat_dc.dat] {v-sweep i(vm_iptat)} {{1.201 49.9e-9}}
+    set out [exec tclsh $measure ptat_error $folder]
+    list [dict size [figures $out]] [regexp -line {^no error_c, error_hi_c, error_lo_c: ptat_dc.dat gives 49.9 nA} $out]
+} -result {0 1}
+
+test bench-ptat-error-missing {the sampled bench fails without its sweep} -body {
+    set folder [file join $scratch ptat_error_missing]
+    ptat_tables $folder
+    file delete [file join $folder ptat_temp.dat]
+    exec tclsh $measure ptat_error $folder
+} -returnCodes error -match glob -result {*no data file*ptat_temp.dat*}
+
+test bench-ptat-missing-table {a missing table fails the bench} -body {
+    set folder [file join $scratch ptat_missing_table]
+    ptat_tables $folder
+    file delete [file join $folder ptat_line.dat]
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*no data file*ptat_line.dat*}
+
+# The high run's supply current is needed only when it is live, and it is
+# dead here, so only the upfront read catches the missing column
+test bench-ptat-missing-column {a missing column fails the bench, even in a dead run} -body {
+    set folder [file join $scratch ptat_missing_column]
+    ptat_tables $folder
+    set rows {}
+    foreach t {0 10e-6 400e-6} {lappend rows [concat $t 0 0 0 [lrepeat 8 0]]}
+    write_table [file join $folder ptat_high.dat] [concat time i(vm_iptat) i(vm_ptat) v(vdd) $current_names] $rows
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*ptat_high.dat has no column -i(vsupply)*}
+
+test bench-ptat-twice {a column named twice fails the bench} -body {
+    set folder [file join $scratch ptat_twice]
+    ptat_tables $folder
+    write_table [file join $folder ptat_line.dat] {v-sweep v(vdd) i(vm_iptat) i(vm_iptat)} {{1.08 1.07 50e-9 50e-9} {1.32 1.31 51e-9 51e-9}}
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*ptat_line.dat names i(vm_iptat) more than once*}
+
+test bench-ptat-garbled {a garbled line fails the bench} -body {
+    set folder [file join $scratch ptat_garbled]
+    ptat_tables $folder
+    set channel [open [file join $folder ptat_temp.dat] a]
+    puts $channel "71  5.1e-08  [lrepeat 7 2.5e-07]  2.5e-0?"
+    close $channel
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*ptat_temp.dat row 72: '2.5e-0?' is not a number*}
+
+test bench-ptat-short-sweep {a temperature sweep that stops short of 70 C fails} -body {
+    set folder [file join $scratch ptat_short_sweep]
+    ptat_tables $folder
+    set rows {}
+    for {set t 0} {$t <= 50} {incr t} {lappend rows [concat $t 50e-9 [lrepeat 8 250e-9]]}
+    write_table [file join $folder ptat_temp.dat] [concat temp-sweep i(vm_iptat) $current_names] $rows
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*ptat_temp.dat sweeps 0 to 50 C, not 0 to 70 C*}
+
+test bench-ptat-dc-points {an operating point table of two rows fails} -body {
+    set folder [file join $scratch ptat_dc_points]
+    ptat_tables $folder
+    write_table [file join $folder ptat_dc.dat] {v-sweep i(vm_iptat)} {{1.2 50e-9} {1.3 50e-9}}
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*ptat_dc.dat holds 2 points, not one*}
+
+test bench-ptat-ends {low and rise runs that end apart fail} -body {
+    set folder [file join $scratch ptat_ends]
+    ptat_tables $folder
+    set channel [open [file join $folder ptat_rise.dat] a]
+    puts $channel [join [concat 7e-4 50e-9 62e-9 2.1e-6 1.2 [lrepeat 8 250e-9]] "  "]
+    close $channel
+    exec tclsh $measure ptat $folder
+} -returnCodes error -match glob -result {*ptat_low.dat ends at 0.0006 s and ptat_rise.dat at 0.0007 s*}
 
 file delete -force $scratch
 cleanupTests

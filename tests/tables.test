@@ -116,6 +116,24 @@ test toml-values {strings, numbers, booleans and comments, arrays as written} -b
     tables::read_toml $path
 } -result {{{} {top {a "quoted" word, a \ and # no comment}}} {{[library]} {cells {["fb_core", "fb_trim",]}}} {{[[spec]]} {min -1.5e-3 stretch true empty {[]}}}}
 
+test toml-array-lines {an array over several lines reads as one value, in order} -body {
+    set path [write_file [file join $scratch lines.toml] [join {
+        {[[spec]]}
+        {out_of_reach = [  # records}
+        {  "one.rst",}
+        {  "two.rst",}
+        {]}
+        {max = 10}
+    } \n]]
+    tables::read_toml $path
+} -result {{{} {}} {{[[spec]]} {out_of_reach {[ "one.rst", "two.rst", ]} max 10}}}
+
+test toml-array-open {an array that never closes fails at its first line} -body {
+    set path [write_file [file join $scratch open.toml] "\[\[spec\]\]\nfails = \[\n  \"a\",\n"]
+    catch {tables::read_toml $path} message
+    set message
+} -match glob -result {*open.toml line 2 cannot be read: fails = \[ "a",}
+
 test toml-unreadable {a line that the reader does not know fails} -body {
     set path [file join $scratch bad.toml]
     lmap line {{cells = [} {at = {temp = }} {name = "open} {max = 5 nA} {max = 1_000} {a.b = 1} {[[spec]} {[spec]]} {cells = ["a" "b"]} {stretch = yes}} {

@@ -118,14 +118,14 @@ lappend rows [list N1 n $row]
 # Cascodes
 set row [devices sg13_lv_nmos 2 1 NAC1 g vcn na NAC2 g vcn na NAC3 g vcn na NAC4 g vcn na NBC db vcn nb]
 for {set k 1} {$k <= 8} {incr k} {lappend row {*}[devices sg13_lv_nmos 1 1 MDC$k s vgr sd]}
-lappend row {*}[devices sg13_lv_nmos 1 1 MOC q vgr qd]
+lappend row {*}[devices sg13_lv_nmos 1 1 MOC1 q vgr qd MOC2 q vgr qd]
 lappend rows [list N2 n $row]
 
-# Follower MD with MO in the middle, then the pair's gate pull-down and the NAND's NMOS
+# Follower MD with the two MO units in the middle, then the pair's gate pull-down and the NAND's NMOS
 set follower {sg13_hv_nmos 2 20}
 set row [dummies {*}$follower DN3L vss]
-foreach name {MD1 MD2 MD3 MD4 MO MD5 MD6 MD7 MD8} {
-    set d [expr {$name eq "MO" ? "qd" : "sd"}]
+foreach name {MD1 MD2 MD3 MD4 MO1 MO2 MD5 MD6 MD7 MD8} {
+    set d [expr {[string match MO* $name] ? "qd" : "sd"}]
     lappend row {*}[devices {*}$follower $name $d db vss]
 }
 lappend row {*}[dummies {*}$follower DN3R vss]
@@ -148,16 +148,16 @@ for {set r 0} {$r < 5} {incr r} {
     # thick-oxide header and NAND beside the pair
     if {$r == 0} {
         lappend row {*}[devices sg13_hv_pmos 8 1 MH vddp enb vdd]
-        lappend row {*}[devices sg13_hv_pmos 0.5 1 MPE1 enb en vdd MPE2 enb en_ptat vdd]
+        lappend row {*}[devices sg13_hv_pmos 0.5 1 MPE1 enb en vdd MPE2 enb en_ptat vdd MPS nd enb pd]
     }
     lappend rows [list P$r p $row]
 }
 
-# Output mirror, MQ among the twenty MQO units
+# Output mirror, the two MQ units among the twenty MQO units
 set mirror {sg13_lv_pmos 1.25 5}
 set row [dummies {*}$mirror DP6L vdd]
 for {set k 1} {$k <= 20} {incr k} {
-    if {$k == 11} {lappend row {*}[devices {*}$mirror MQ qp q vddp]}
+    if {$k == 11} {lappend row {*}[devices {*}$mirror MQ1 qp q vddp MQ2 qp q vddp]}
     lappend row {*}[devices {*}$mirror MQO$k op q vddp]
 }
 lappend row {*}[dummies {*}$mirror DP6R vdd]
@@ -166,13 +166,13 @@ lappend rows [list P6 p $row]
 # Output cascodes, MQC over MQ, then MPD
 set row {}
 for {set k 1} {$k <= 20} {incr k} {
-    if {$k == 11} {lappend row {*}[devices sg13_lv_pmos 1.6 2 MQC q vcp qp]}
+    if {$k == 11} {lappend row {*}[devices sg13_lv_pmos 1.6 2 MQC1 q vcp qp MQC2 q vcp qp]}
     lappend row {*}[devices sg13_lv_pmos 1.6 2 MQOC$k iptat vcp op]
 }
-lappend row {*}[devices sg13_lv_pmos 0.3 25 MPD nd vgp vddp]
+lappend row {*}[devices sg13_lv_pmos 0.3 25 MPD pd vgp vdd]
 lappend rows [list P7 p $row]
 
-set nets {vdd vss en en_ptat vgp vgr vcn vcp iptat enb ne vddp g nd db s na nb sd q qd qp op}
+set nets {vdd vss en en_ptat vgp vgr vcn vcp iptat enb ne vddp g nd pd db s na nb sd q qd qp op}
 set k 0
 foreach net $nets {set spine($net) [expr {1.0 + 0.8 * $k}]; incr k}
 set x0 [expr {1.0 + 0.8 * [llength $nets] + 2.0}]

@@ -9,7 +9,11 @@ set folder $env(SIGNOFF_DIR)
 set outputs {isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb}
 set current_columns [lmap name $outputs {string cat "i(vm_" $name ")"}]
 set live_min 125e-9
-set sweep "dec 50 1 10g"
+# From 0.1 Hz, below the PTAT follower's dominant pole (about 4 Hz), to 1 THz:
+# the extracted cells carry capacitance and no wiring resistance, so the
+# coupling between MD's drain and gate wiring leaves a floor near -30 dB whose
+# phase reaches -180 degrees only above 10 GHz
+set sweep "dec 50 0.1 1000g"
 set op_tolerance 3e-3
 set settle_tolerance 0.5e-3
 

@@ -67,17 +67,28 @@ C {lab_pin.sym} 2460 -800 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {pair gate held low while off, so MA
 charges it from below at turn-on;
 thick oxide for low leakage at ff, 70 C} 2340 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 -800 0 0 {name=MPS l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2840 -830 2840 -860 {lab=pd}
+C {lab_pin.sym} 2840 -860 0 1 {name=l301 sig_type=std_logic lab=pd}
+N 2840 -770 2840 -740 {lab=nd}
+C {lab_pin.sym} 2840 -740 0 1 {name=l302 sig_type=std_logic lab=nd}
+N 2800 -800 2760 -800 {lab=enb}
+C {lab_pin.sym} 2760 -800 0 0 {name=l303 sig_type=std_logic lab=enb}
+N 2840 -800 2880 -800 {lab=vdd}
+C {lab_pin.sym} 2880 -800 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {switch of the core copy, thick oxide} 2760 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=MPD l=25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 320 -510 320 -540 {lab=vddp}
-C {lab_pin.sym} 320 -540 0 1 {name=l25 sig_type=std_logic lab=vddp}
-N 320 -450 320 -420 {lab=nd}
-C {lab_pin.sym} 320 -420 0 1 {name=l26 sig_type=std_logic lab=nd}
+N 320 -510 320 -540 {lab=vdd}
+C {lab_pin.sym} 320 -540 0 1 {name=l25 sig_type=std_logic lab=vdd}
+N 320 -450 320 -420 {lab=pd}
+C {lab_pin.sym} 320 -420 0 1 {name=l26 sig_type=std_logic lab=pd}
 N 280 -480 240 -480 {lab=vgp}
 C {lab_pin.sym} 240 -480 0 0 {name=l27 sig_type=std_logic lab=vgp}
 N 320 -480 360 -480 {lab=vdd}
 C {lab_pin.sym} 360 -480 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {core current copy, the only
-gate on the core's vgp} 240 -400 0 0 0.2 0.2 {}
+T {core current copy, the only gate on the core's vgp,
+on vdd as vgp is: on vddp the header's drop closed a
+positive loop through the output current} 240 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -480 0 0 {name=ND l=50u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 740 -510 740 -540 {lab=nd}
 C {lab_pin.sym} 740 -540 0 1 {name=l29 sig_type=std_logic lab=nd}
@@ -178,7 +189,7 @@ N 2000 -160 2040 -160 {lab=vss}
 C {lab_pin.sym} 2040 -160 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {flipped follower, 8 units of 2/20 holds MB
 at I_B; thick oxide against gate leakage on db} 1920 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -160 0 0 {name=MOC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -160 0 0 {name=MOC l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 2420 -190 2420 -220 {lab=q}
 C {lab_pin.sym} 2420 -220 0 1 {name=l67 sig_type=std_logic lab=q}
 N 2420 -130 2420 -100 {lab=qd}
@@ -188,7 +199,7 @@ C {lab_pin.sym} 2340 -160 0 0 {name=l69 sig_type=std_logic lab=vgr}
 N 2420 -160 2460 -160 {lab=vss}
 C {lab_pin.sym} 2460 -160 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {1/1 cascode} 2340 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 160 0 0 {name=MO l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 160 0 0 {name=MO l=20u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 N 320 130 320 100 {lab=qd}
 C {lab_pin.sym} 320 100 0 1 {name=l71 sig_type=std_logic lab=qd}
 N 320 190 320 220 {lab=vss}
@@ -197,8 +208,8 @@ N 280 160 240 160 {lab=db}
 C {lab_pin.sym} 240 160 0 0 {name=l73 sig_type=std_logic lab=db}
 N 320 160 360 160 {lab=vss}
 C {lab_pin.sym} 360 160 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {fold, one MD unit (1/8 of its current)} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 160 0 0 {name=MQC l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fold, two MD units (1/4 of its current)} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 160 0 0 {name=MQC l=2u w=1.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 740 130 740 100 {lab=qp}
 C {lab_pin.sym} 740 100 0 1 {name=l75 sig_type=std_logic lab=qp}
 N 740 190 740 220 {lab=q}
@@ -208,7 +219,7 @@ C {lab_pin.sym} 660 160 0 0 {name=l77 sig_type=std_logic lab=vcp}
 N 740 160 780 160 {lab=vdd}
 C {lab_pin.sym} 780 160 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {1.6/2 cascode on vcp} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 160 0 0 {name=MQ l=5u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 160 0 0 {name=MQ l=5u w=1.25u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 1160 130 1160 100 {lab=vddp}
 C {lab_pin.sym} 1160 100 0 1 {name=l79 sig_type=std_logic lab=vddp}
 N 1160 190 1160 220 {lab=qp}
@@ -228,7 +239,7 @@ N 1540 160 1500 160 {lab=q}
 C {lab_pin.sym} 1500 160 0 0 {name=l85 sig_type=std_logic lab=q}
 N 1580 160 1620 160 {lab=vdd}
 C {lab_pin.sym} 1620 160 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {20 units, mirror 1:20} 1500 240 0 0 0.2 0.2 {}
+T {20 units, mirror 2:20} 1500 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 160 0 0 {name=MQOC l=2u w=1.6u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 N 2000 130 2000 100 {lab=op}
 C {lab_pin.sym} 2000 100 0 1 {name=l87 sig_type=std_logic lab=op}
@@ -249,5 +260,5 @@ C {ipin.sym} -100 -560 0 0 {name=p6 lab=vcn}
 C {ipin.sym} -100 -520 0 0 {name=p7 lab=vcp}
 C {opin.sym} -100 -480 0 0 {name=p8 lab=iptat}
 T {fb_ptat: PTAT current for the temperature sensor, U_T ln 32 across rppd R} -100 -1080 0 0 0.3 0.3 {}
-T {MB runs at I_B, held there by the flipped follower MD, and MO folds an eighth of the MD current into the 1:20 output mirror} -100 -1050 0 0 0.3 0.3 {}
+T {MB runs at I_B, held there by the flipped follower MD, and MO folds a quarter of the MD current into the 2:20 output mirror} -100 -1050 0 0 0.3 0.3 {}
 T {en and en_ptat both high turn the cell on, otherwise MH opens vddp and MNG pulls the pair gate low} -100 -1020 0 0 0.3 0.3 {}

@@ -194,6 +194,43 @@ def plot_startup(run, run_line, path):
     save(figure, run_line, path)
 
 
+# iptat and the reading after a one-point calibration at 27 C, as the ptat bench fits it
+def plot_ptat(run, run_line, path):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.4, 3.8), dpi=100)
+    left.set_title("iptat against temperature, extracted", fontsize=10)
+    left.set_xlabel("Temperature (C)")
+    left.set_ylabel("iptat (nA)")
+    right.set_title("Reading error after calibration at 27 C", fontsize=10)
+    right.set_xlabel("Temperature (C)")
+    right.set_ylabel("Error (C)")
+    for axes in (left, right):
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    for corner, process, supply, _, colour in CORNERS:
+        folder = os.path.join(run, "spec", "ptat", corner)
+        table = read_table(os.path.join(folder, "ptat_temp.dat"), "temp-sweep", ["i(vm_iptat)"])
+        temps = table["temp-sweep"]
+        currents = table["i(vm_iptat)"]
+        pairs = list(zip(temps, currents))
+        below = [pair for pair in pairs if pair[0] <= 27]
+        above = [pair for pair in pairs if pair[0] >= 27]
+        if not below or not above:
+            raise DataError(f"{folder}: the sweep does not hold 27 C")
+        (t0, i0), (t1, i1) = below[-1], above[0]
+        i27 = i0 if t1 == t0 else i0 + (i1 - i0) * (27 - t0) / (t1 - t0)
+        errors = [current / i27 * 300.15 - (temp + 273.15) for temp, current in pairs]
+        label = f"{process}, {supply} V"
+        left.plot(temps, [current * 1e9 for current in currents], color=colour, label=label)
+        right.plot(temps, errors, color=colour, label=label)
+    for axes in (left, right):
+        axes.set_xlim(0, 70)
+    right.axhspan(-1, 1, color="gray", alpha=0.1, linewidth=0)
+    left.legend(fontsize=8)
+    figure.text(0.01, 0.01, run_line, fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def describe_run(run):
     path = os.path.join(run, "report.json")
     if not os.path.isfile(path):
@@ -229,6 +266,7 @@ def main():
         ("plot_code.png", plot_code),
         ("plot_model.png", plot_model),
         ("plot_startup.png", plot_startup),
+        ("plot_ptat.png", plot_ptat),
     ]
     for name, draw in plots:
         path = os.path.join(args.outdir, name)
@@ -254,6 +292,8 @@ CAPTIONS = [
      "(benches startup_fast and startup_slow). The dashed lines are vdd."),
     ("plot_model.png", "The model against the extracted layout over temperature, isnk_lna at each corner's supply and code "
      "(bench model)."),
+    ("plot_ptat.png", "iptat against temperature at each corner's supply, extracted layout, and the reading after a "
+     "one-point calibration at 27 C, iptat = k T (bench ptat). The band is the 1 C limit."),
 ]
 
 

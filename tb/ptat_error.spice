@@ -7,7 +7,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 300u
+tran 0.1u 300u
 wrdata ptat_high.dat -i(vsupply) i(vm_iptat) i(vm_ptat) v(vdd) i(vm_isnk_lna) i(vm_isnk_mix) i(vm_isnk_vco) i(vm_isnk_bb) i(vm_isrc_lna) i(vm_isrc_mix) i(vm_isrc_vco) i(vm_isrc_bb)
 
 * DC operating point at the corner, to be checked against the transient

@@ -287,22 +287,22 @@ The same review of the plan read the PTAT output and the power-down, which are n
      - high
      - The PTAT budget quoted V_X's bow from a best straight line, but the row calibrates at one point and fits iptat = k T. On that fit V_X alone is off by 0.91 C at typical, 0.67 C at slow and 5.7 C at fast.
      - Budget restated on the row's own fit, supply as a row apart, and the PTAT cell's plan to show its one-point error at fast before it is built.
-     - No run yet: the ptat bench's error_c and line_c rows come with fb_ptat (signoff/pending).
+     - ``ptat`` at every corner, rows ptat_error (1 C) and ptat_line (1 C), and the drawn cell's own row in signoff/fb_ptat.toml. The fast corner's one-point error was shown before the cell was drawn (0.45 C on the schematic), and V_X was measured again on today's core (below).
    * - PR-2
      - high
      - A conversion resistor's temperature coefficient stays in the reading after one-point calibration: rppd's +170 ppm/K costs 2.7 C at 70 C.
      - A budget line of 0.3 C, about 20 ppm/K net, for whatever converts the PTAT voltage.
-     - No run yet: error_c at every corner, with fb_ptat.
+     - ``ptat`` error_c at every corner. fb_ptat cancels rppd's +170 ppm/K with the -I_B term of its flipped follower (I_B about 8% of the resistor current) and the pair's own slight sub-PTAT tilt, together about 0.2 to 0.5 C.
    * - PR-3
      - medium
      - The 30-die PTAT row (1.5 C) cannot hold with a 1 C systematic error, because an offset on a 63 mV PTAT voltage costs 0.43 to 0.68 C per mV.
      - Systematic error at typical near 0.5 C, offset sigma near 0.25% of the PTAT voltage, and PTAT lines in the per-device table.
-     - No run yet: the 30-sample ptat row, with fb_ptat.
+     - ``ptat_error`` on 30 samples at typical (row ptat_mismatch), missed and listed in signoff/pending with three attempts (doc/attempts/ptat_mismatch_1.rst to _3.rst). The pair and sinks hold about 0.85 mV on 93 mV, but the output path's weak-inversion mirrors dominate (PV-1 below).
    * - PR-4
      - medium
      - Own power would book iptat and the PTAT cell's overhead, en_ptat driven like en leaves en low with en_ptat high untested, and iptat settling to 1% is a 3 C error.
      - iptat subtracted like a source and own power taken with en_ptat low, en_ptat driven from its own level, off-current rows with en_ptat high, iptat settling to 0.1%, and an overhead row.
-     - No run yet: the function, enable and ptat benches' rows, with fb_ptat and the power-down (signoff/pending).
+     - ``function`` (own power with en_ptat low, unchanged at 0.977 uW), ``enable`` (en low with en_ptat high, iptat counted among the off outputs), and ``ptat`` rows ptat_off, ptat_overhead, ptat_mode, ptat_settle_enable, ptat_settle_ramp and ptat_power. The power table of the error budget carries the tree's vcas branch. The block's own off current under en low stays open in signoff/pending (off-current).
 
 Plan review of the start-up
 ---------------------------
@@ -343,3 +343,69 @@ The new start-up and the faster core went to a reviewer with only the specificat
      - The plan's own figures missed the 60 us target, and the slow mode does not scale with one node's pole.
      - Held. The start-up's limiter and capacitor were chosen over eight points, and the worst is near 66 us. The target is listed as missed in signoff/pending.
      - The start-up and restart rows, and the crossings.
+
+Plan review of the PTAT output
+------------------------------
+
+fb_ptat's plan went to a reviewer with only the specification, the plan of the block and the cell's own plan (its equations, sizes and the figures of the first schematic runs). Before it, V_X of today's core was measured again on the row's fit, in trial runs of a copy of the function deck swept over temperature on the extracted block: 1.01 C at typical, 0.92 C at slow and 5.4 C at fast_1p32V_70C, where MN1's diode drops to 80 to 100 mV and leaves saturation above 50 C. A buffer of V_X could therefore not serve, and fb_ptat makes its own PTAT voltage from a copy of the core's operating point. PT-3 comes from the review of the plan for the PTAT, restart and supply-rejection work. Runs named here are ``signoff sim`` runs of signoff/fantail_bias.toml on the drawn cells, 2026-12-23 07:35 to 07:50 UTC, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - PT-3
+     - medium
+     - The PTAT mismatch line asked for an offset sigma of 0.25% of V_P, three times tighter than the 1.5 C row needs with 0.5 C systematic error, and meeting it in the core would need eight times the MN1/MN2 area.
+     - The line is about 0.75% of V_P. fb_ptat makes its own V_P = U_T ln 32 (93 mV), so no core gate area was added. The pair and the sinks give about 0.85 mV of sigma together, 0.9% of V_P.
+     - ``ptat_error`` on 30 samples at typical (row ptat_mismatch), and the per-device table of the error budget.
+   * - PV-1
+     - high
+     - The budget left out the fold (MO against MD) and the output mirror (MQ against MQO). In weak inversion their threshold offsets give a gain that drifts with U_T, and MO at 2 um^2 gave a worst die near 9 C.
+     - Held. The fold grew to 2/20 units and to two MO units against eight MD, and MQ to two units against twenty MQO. Trial runs read 20 C, 3.6 C and 2.75 C for the worst of 30 dies. The row is missed and listed in signoff/pending, with the records doc/attempts/ptat_mismatch_1.rst to _3.rst.
+     - ``ptat_error`` on 30 samples at typical (row ptat_mismatch).
+   * - PV-2
+     - high
+     - I_B comes from the core, so I_B R holds still over the corners only because the corner table pairs ss with wcs resistors. With ff transistors and wcs rppd the error at 70 C grows by about 0.9 C.
+     - Not changed. ``make crossings`` now runs ptat_error at ss with bcs resistors and at ff with wcs resistors, and at typical, 70 C and 1.08 V.
+     - ``signoff sim`` of ptat_error on signoff/crossings/crossings.toml at ss_1p08V_0C_bcs and ff_1p32V_70C_wcs (figures below the table).
+   * - PV-3
+     - medium
+     - The budget had no line for the spread of I_B, which carries the core's 4.2% common sigma and the copy MPD.
+     - Held. The 30-sample run carries every device of the block, the core's included. The error budget gains the line.
+     - ``ptat_error`` on 30 samples at typical.
+   * - PV-4
+     - high
+     - Settling after the supply ramp was not shown, and the output mirror's diode at 4 nA has a slow pole.
+     - Held. The output mirror's unit went from 2.5/10 to 1.25/5 and the fold to two units. After a ramp iptat settles within 0.1% in 80, 110 and 59 us at typical, slow and fast. The slow corner misses by 10 us, because the pair's gate slews down from where the ramp leaves it; it is listed in signoff/pending with doc/attempts/ptat_settle_ramp_1.rst to _3.rst.
+     - ``ptat`` rows ptat_settle_ramp and ptat_settle_enable (44, 55 and 36 us after en_ptat rises).
+   * - PV-5
+     - high
+     - S is not a low-impedance node (about 1.6 Mohm), so its pole could sit near the follower loop's crossover and leave under 45 degrees.
+     - Did not hold on the drawn cell. The loop crosses unity near 38 kHz with 84 degrees at typical and has 25.5 dB of gain margin. Its DC gain is 73 dB with the dominant pole near 4 Hz, so the stability sweep now starts at 0.1 Hz, and it ends at 1 THz because the extracted capacitance between MD's drain and gate wiring leaves a floor near -30 dB whose phase reaches -180 degrees only above 10 GHz.
+     - ``stability`` (loop ptat, cut at MD's gate), rows loop_phase_margin and loop_gain_margin.
+   * - PV-6
+     - medium
+     - The off current counted only the header and iptat, not the NAND or the gate currents.
+     - Held. The ptat bench reads the cell's whole supply pin on its own ammeter. With thin-oxide gates the NAND and header drew 4.2 nA at fast_1p32V_70C with en_ptat low. Both moved to thick oxide, and the off current reads 0.31, 0.28 and 0.69 nA at typical, slow and fast.
+     - ``ptat`` row ptat_off.
+   * - PV-7
+     - medium
+     - iptat's compliance was neither simulated nor given a criterion.
+     - Not built yet. iptat sits on the tree's vcp cascode like the sources, with the same headroom.
+     - None. Listed in signoff/pending (ptat-compliance).
+   * - PV-8
+     - low
+     - The plan's "iptat at 27 C" figures were taken at each corner's own temperature.
+     - The datasheet gives iptat at each corner's temperature and names it so.
+     - ``ptat`` figure iptat_na.
+   * - PV-9
+     - low
+     - MPD sat on the switched rail vddp while vgp is referred to vdd.
+     - Held, and worse than estimated. The header's drop carried the output current back into I_B through MPD, a positive loop that the stability bench read as a loop gain negative at DC. MPD now sits on vdd behind a thick-oxide switch MPS in its drain.
+     - ``stability`` (loop ptat now reads a positive DC gain of 73 dB).
+

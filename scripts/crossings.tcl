@@ -32,6 +32,9 @@ set runs {
     {startup_slow fast_1p32V_70C vdd=1.08 "1 ms ramp, fast and hot at 1.08 V"}
     {supply_dip slow_1p08V_0C {} "dip to 0.3 V for 20 us, slow and cold"}
     {supply_dip fast_1p32V_70C {} "dip to 0.3 V for 20 us, fast and hot"}
+    {ptat_error ss_1p08V_0C_bcs {} "PTAT error, ss transistors, bcs resistors"}
+    {ptat_error ff_1p32V_70C_wcs {} "PTAT error, ff transistors, wcs resistors"}
+    {ptat_error typ_1p20V_27C {temp=70 vdd=1.08} "PTAT error, typical at 1.08 V"}
 }
 
 # figure, and the limit it is judged against
@@ -48,6 +51,7 @@ set limits {
     startup_fast.final_na {min 125}
     startup_fast.idle_na {max 5}
     startup_slow.settle_us {max 100}
+    ptat_error.error_c {max 1}
     startup_slow.final_na {min 125}
     startup_slow.idle_na {max 5}
     supply_dip.final_na {min 125}

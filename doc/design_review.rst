@@ -396,8 +396,8 @@ fb_ptat's plan went to a reviewer with only the specification, the plan of the b
    * - PV-7
      - medium
      - iptat's compliance was neither simulated nor given a criterion.
-     - Not built yet. iptat sits on the tree's vcp cascode like the sources, with the same headroom.
-     - None. Listed in signoff/pending (ptat-compliance).
+     - Held. The compliance bench now sweeps iptat with the sources, en_ptat high, and holds it to the sources' 2%. iptat moves 0.0036% from 0 to 0.73 V at slow_1p08V_0C and 0.059% at fast_1p32V_70C, well inside the 0.1% (0.3 C) the review asked for.
+     - ``compliance``, row ptat_compliance (``signoff sim`` of 2026-12-23 07:58 UTC).
    * - PV-8
      - low
      - The plan's "iptat at 27 C" figures were taken at each corner's own temperature.

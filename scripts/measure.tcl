@@ -189,6 +189,8 @@ proc bench_line {folder} {
     fb::figure psr $worst_psr
 }
 
+# Sinks swept from 0.35 V to 1.0 V and sources (iptat with them) from 0 V to
+# vdd - 0.35 V: the largest change of any output over its sweep
 proc bench_compliance {folder} {
     global sinks sources live_min
     foreach group {sink source} names [list $sinks $sources] {
@@ -207,6 +209,16 @@ proc bench_compliance {folder} {
         } else {
             fb::figure ${group}_change_pct $worst
         }
+    }
+
+    # iptat rides the source sweep, with en_ptat high
+    global ptat_min
+    set currents [fb::column $table [current iptat]]
+    lassign [fb::min_max $currents] low
+    if {$low < $ptat_min} {
+        puts "no iptat compliance figure: iptat falls below [format %g [expr {$ptat_min * 1e9}]] nA"
+    } else {
+        fb::figure iptat_change_pct [fb::change_pct $currents]
     }
 }
 

@@ -1,6 +1,6 @@
-* compliance: sinks swept from 0.35 to 1.0 V, then sources from 0 to 0.73 V
+* compliance: sinks swept from 0.35 to 1.0 V, then sources and iptat from 0 to 0.73 V, en_ptat high
 .include tb/block_pins.spice
-.param ramp=10u code=32
+.param ramp=10u code=32 ptat_on=1
 .options method=gear reltol=1e-4
 
 vsink sink_level 0 0.6
@@ -22,6 +22,6 @@ set wr_vecnames
 dc vsink 0.35 1.0 0.01
 wrdata sink.dat i(vm_isnk_lna) i(vm_isnk_mix) i(vm_isnk_vco) i(vm_isnk_bb)
 dc vsource 0 0.73 0.01
-wrdata source.dat i(vm_isrc_lna) i(vm_isrc_mix) i(vm_isrc_vco) i(vm_isrc_bb)
+wrdata source.dat i(vm_isrc_lna) i(vm_isrc_mix) i(vm_isrc_vco) i(vm_isrc_bb) i(vm_iptat)
 .endc
 .end

@@ -656,6 +656,59 @@ proc figures {out} {
 }
 
 # Own power 1.2 V x (2.1 uA - 4 x 250 nA - 50 nA), the line spread 300.15 K
+# Sinks swept over 14 points, one of them 1% from the others' 250 nA; sources
+# over 8 points with one 0.5% off; iptat 100 nA with one point 1.5 nA high
+proc compliance_tables {folder {iptat_high 101.5e-9} {iptat_low 100e-9}} {
+    global current_names
+    file mkdir $folder
+    set rows {}
+    for {set k 0} {$k < 14} {incr k} {
+        set sink [expr {$k == 5 ? 252.5e-9 : 250e-9}]
+        lappend rows [list [expr {0.35 + 0.05 * $k}] 250e-9 $sink 250e-9 250e-9]
+    }
+    write_table [file join $folder sink.dat] [concat v-sweep [lrange $current_names 0 3]] $rows
+    set rows {}
+    for {set k 0} {$k < 8} {incr k} {
+        set source [expr {$k == 7 ? 248.75e-9 : 250e-9}]
+        set iptat [expr {$k == 0 ? $iptat_low : ($k == 3 ? $iptat_high : 100e-9)}]
+        lappend rows [list [expr {0.1 * $k}] $source 250e-9 250e-9 250e-9 $iptat]
+    }
+    write_table [file join $folder source.dat] [concat v-sweep [lrange $current_names 4 7] i(vm_iptat)] $rows
+}
+
+test bench-compliance {the largest change of each group and of iptat over its sweep} -body {
+    set folder [file join $scratch compliance]
+    compliance_tables $folder
+    set values [figures [exec tclsh $measure compliance $folder]]
+    list [near [dict get $values sink_change_pct] [expr {2.5 / (250 + 2.5 / 14) * 100}] 1e-5] \
+        [near [dict get $values source_change_pct] [expr {1.25 / (250 - 1.25 / 8) * 100}] 1e-5] \
+        [near [dict get $values iptat_change_pct] [expr {1.5 / (100 + 1.5 / 8) * 100}] 1e-5]
+} -result {1 1 1}
+
+test bench-compliance-iptat-low {iptat low at one end counts the same as high in the middle} -body {
+    set folder [file join $scratch compliance_low]
+    compliance_tables $folder 100e-9 98.5e-9
+    set values [figures [exec tclsh $measure compliance $folder]]
+    near [dict get $values iptat_change_pct] [expr {1.5 / (100 - 1.5 / 8) * 100}] 1e-5
+} -result 1
+
+test bench-compliance-iptat-dead {iptat below 25 nA gives no iptat figure} -body {
+    set folder [file join $scratch compliance_dead]
+    compliance_tables $folder 20e-9 20e-9
+    set out [exec tclsh $measure compliance $folder]
+    list [dict exists [figures $out] iptat_change_pct] [dict exists [figures $out] source_change_pct] \
+        [regexp -line {^no iptat compliance figure: iptat falls below 25 nA} $out]
+} -result {0 1 1}
+
+test bench-compliance-missing {a source table without iptat fails the bench} -body {
+    set folder [file join $scratch compliance_missing]
+    compliance_tables $folder
+    set rows {}
+    for {set k 0} {$k < 8} {incr k} {lappend rows [list [expr {0.1 * $k}] 250e-9 250e-9 250e-9 250e-9]}
+    write_table [file join $folder source.dat] [concat v-sweep [lrange $current_names 4 7]] $rows
+    exec tclsh $measure compliance $folder
+} -returnCodes error -match glob -result {*i(vm_iptat)*}
+
 # x 2% x 0.24 V, and the errors 10 K x (300.15 K - T) / 310.15 K at 0 and 70 C
 test bench-ptat {every PTAT figure from live tables} -body {
     set folder [file join $scratch ptat]

@@ -10,8 +10,8 @@ namespace eval tables {
     variable nominal_na 250.0
     variable supply_v 1.2
     variable trim_base 56
-    variable cells {fb_core fb_startup fb_cascode_bias fb_trim fb_tree}
-    variable cell_runs {fb_core fb_startup fb_trim fb_tree}
+    variable cells {fb_core fb_startup fb_cascode_bias fb_trim fb_tree fb_ptat}
+    variable cell_runs {fb_core fb_startup fb_trim fb_tree fb_ptat}
     variable project .
     variable runs {}
 }

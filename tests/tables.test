@@ -320,9 +320,9 @@ test cells-rows {the cell runs' own rows and the areas} -body {
     list [llength [lsearch -all $lines "| *"]] \
         [lsearch -inline $lines "*(tree_compliance, *"] \
         [lsearch -inline $lines "The drawn cells take *"]
-} -result [list 6 \
+} -result [list 7 \
     "| Tree compliance (tree_compliance, signoff/fb_tree.toml) | at most 2% |  | 0.690% at slow_1p08V_0C | met |" \
-    "The drawn cells take 9036 um^2 (fb_core), 303 um^2 (fb_startup), 1147 um^2 (fb_cascode_bias), 14152 um^2 (fb_trim) and 11467 um^2 (fb_tree), as measured by signoff run signoff/fantail_bias.toml, 2026-01-02 03:04 UTC, signoff 0.0t."]
+    "The drawn cells take 9036 um^2 (fb_core), 303 um^2 (fb_startup), 1147 um^2 (fb_cascode_bias), 14152 um^2 (fb_trim), 11467 um^2 (fb_tree) and 34506 um^2 (fb_ptat), as measured by signoff run signoff/fantail_bias.toml, 2026-01-02 03:04 UTC, signoff 0.0t and signoff run signoff/fb_ptat.toml, 2026-01-02 03:04 UTC, signoff 0.0t."]
 
 # Markers
 test marker-missing {a file with no markers fails} -body {
@@ -363,7 +363,7 @@ test update-files {blocks replaced, text around them kept, a second pass changes
         [regexp {Text after the table stays\.\n$} $rst] \
         [llength [block_lines $rst electrical]] \
         [regexp {\n<!-- end generated: results -->\n\nBetween the blocks\.\n} $md]
-} -result {1 0 1 220 1}
+} -result {1 0 1 227 1}
 
 test update-model-row {the model drift row in the written datasheet} -body {
     set datasheet [copy_case tables_datasheet.rst]

@@ -3,7 +3,7 @@ fantail-bias datasheet
 
 fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it delivers four 250 nA cascoded sinks and four 250 nA cascoded sources, for the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier whose resistor is a long NMOS in triode (MR), driven by the self-cascode MN3/MN4, so the mobility's fall with temperature is balanced by the rise of MR's overdrive as the threshold falls. A 6-bit mirror trims the output to 250 nA at 27 C and 1.2 V, and an enable pin holds the whole block off.
 
-The block is built only of the PDK's transistors (sg13_lv_nmos, sg13_lv_pmos) and two cap_cmim, the start-up's timing capacitor and the tree loop's compensation. Its five leaf cells are drawn, and every figure below that says extracted was simulated on the cells' extracted netlists with the estimated wire loads between them.
+The block is built only of the PDK's devices: sg13_lv_nmos and sg13_lv_pmos, thick-oxide sg13_hv_nmos and sg13_hv_pmos in the PTAT cell, two cap_cmim (the start-up's timing capacitor and the tree loop's compensation) and the PTAT cell's rppd resistor. Its six leaf cells are drawn, and every figure below that says extracted was simulated on the cells' extracted netlists with the estimated wire loads between them.
 
 Block diagram
 -------------
@@ -22,7 +22,12 @@ Block diagram
                 | icas                       | vcn                      | vcp
                 |             +--------------+--------------------------+--+
                 +------------>|               fb_cascode_bias              |
-                              +--------------------------------------------+
+                |             +------+-------------------------------+-----+
+                |                    | vcn                           | vcp
+                | vgp, vgr    +------v-------------------------------v-----+
+                +------------>|                  fb_ptat                   +--> iptat
+                              +----------------------^---------------------+
+                                                     | en, en_ptat
 
 The core's current I_C (about 50 nA) leaves on the cascoded copy itrim. The trim mirror has an input of 35 units, a base of 56 units that is always on and six legs of 1 to 32 units, so it hands the tree I_C (56 + code) / 35. The tree doubles that into each of the eight outputs. At code 31.5 the mirror gives 125 nA for I_C = 50 nA, and the outputs sit at 250 nA.
 
@@ -50,6 +55,12 @@ Pins
    * - isrc_lna, isrc_mix, isrc_vco, isrc_bb
      - output
      - 250 nA cascoded PMOS sources, from 0 V to vdd - 0.35 V
+   * - en_ptat
+     - input
+     - high turns the PTAT output on, low leaves only leakage in fb_ptat (CMOS level at vdd). en low turns iptat off whatever en_ptat is
+   * - iptat
+     - output
+     - PTAT current for the temperature sensor, about 100 nA at 27 C, cascoded PMOS source, from 0 V to vdd - 0.35 V
 
 Operating range
 ---------------
@@ -83,6 +94,17 @@ Start-up and enable
 The core has a stable state at zero current, so a start-up brings it up. While the supply ramps, or when en rises, the start-up pulls the core's PMOS mirror gate vgp and cascode gate vcpc down through a long limiter (150 to 260 nA during a ramp in trial runs on the extracted cells, see the failure notes). A copy of half the core current charges a 0.22 pF MIM capacitor, and once that node passes a NOR gate's threshold the injection stops. The capacitor then sits at vdd with no current through the copy, so the start-up draws nothing once the core runs (row startup_idle, at most 0.26 nA in the run of 2026-12-23 03:22 UTC). en low empties the capacitor and holds vgp at vdd, so the next rise of en starts the core again.
 
 The start-up fires once per ramp or rise of en. A supply dip does not re-arm it unless the dip is deep enough to empty the capacitor, but the core itself rides through dips: in the ``supply_dip`` bench the supply falls to 0.3 V for 20 us, and the outputs are back within 1% 98.7, 63.1 and 92.5 us after the supply has recovered at typical, slow and fast (extracted, ``signoff sim`` of 2026-12-23 03:27 UTC). No row holds this case. A core held dead by some other event is restarted by toggling en.
+
+PTAT output
+-----------
+
+iptat is a current proportional to absolute temperature for an on-chip temperature sensor. fb_ptat makes it from its own copy of the core's operating point. A thick-oxide PMOS pair in weak inversion shares one gate: MA (two units, diode) runs at I_A and MB (sixteen units) at I_B = I_A / 4, both set by NMOS sinks that copy the core current through MPD. With a common body the difference of their source voltages is V_P = U_T ln(8 I_A / I_B) = U_T ln 32, 93 mV at 27 C. V_P sits across a 2.08 Mohm rppd resistor, and a flipped follower (MD) holds MB at exactly I_B, so MD carries V_P / R - I_B. A quarter of MD's current is folded into a cascoded PMOS mirror of ratio 10, which is iptat. The -I_B term is an intercept that cancels the resistor's +170 ppm/K and the pair's own slight fall of V_P / T, so the reading after a one-point calibration stays within 0.2 to 0.6 C.
+
+The sensor reads the temperature as T = 300.15 K x iptat / iptat(27 C), with iptat(27 C) measured once per die at its supply. The error figures below are taken exactly that way, over 0 to 70 C at each corner's supply.
+
+en_ptat high with en high turns the cell on. Either pin low opens a thick-oxide header in front of every branch of the cell and holds the pair's gate low, so that at the next turn-on MA charges it from below. The cell loads the core only with gates (MPD on vgp, the cascodes MDC and MOC on vgr), so the bias outputs do not move when en_ptat toggles (row ptat_mode). Own power is specified with en_ptat low, and iptat is subtracted like a source output when it is on.
+
+PTAT_FIGURES
 
 Electrical characteristics
 --------------------------

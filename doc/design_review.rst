@@ -302,7 +302,7 @@ The same review of the plan read the PTAT output and the power-down, which are n
      - medium
      - Own power would book iptat and the PTAT cell's overhead, en_ptat driven like en leaves en low with en_ptat high untested, and iptat settling to 1% is a 3 C error.
      - iptat subtracted like a source and own power taken with en_ptat low, en_ptat driven from its own level, off-current rows with en_ptat high, iptat settling to 0.1%, and an overhead row.
-     - ``function`` (own power with en_ptat low, unchanged at 0.977 uW), ``enable`` (en low with en_ptat high, iptat counted among the off outputs), and ``ptat`` rows ptat_off, ptat_overhead, ptat_mode, ptat_settle_enable, ptat_settle_ramp and ptat_power. The power table of the error budget carries the tree's vcas branch. The block's own off current under en low stays open in signoff/pending (off-current).
+     - ``function`` (own power with en_ptat low, unchanged at 0.977 uW), ``enable`` (en low with en_ptat high, iptat counted among the off outputs), and ``ptat`` rows ptat_off, ptat_overhead, ptat_mode, ptat_settle_enable, ptat_settle_ramp and ptat_power. The block's own off current under en low stays open in signoff/pending (off-current).
 
 Plan review of the start-up
 ---------------------------

@@ -201,3 +201,28 @@ Ringing of the tree's NMOS master loop
 The tree's NMOS master runs at the sinks' V_DS under its own cascode, and the weak follower MNF closes its loop from tn to the sinks' gate line vgnm. The stability bench read 26.6 to 27.4 degrees of phase margin at the three corners with unity gain near 330 kHz, and a 2.5 nA step (2%) into tn at typical overshot by 48% and rang three times above 1% of the step on the sinks (bench ``tree_step``, ``signoff sim`` of 2026-12-23 00:53 UTC). vgnm carries the gates of four sinks and the master, and the follower's own current sets the second pole.
 
 A capacitor on tn to vss would need about 4 pF for 60 degrees, and the MOS capacitors tried leaked 0.1 to 28 nA into a 125 nA node. A 0.49 pF cap_cmim (CF, 18 um x 18 um) now sits across the follower from tn to vgnm, so tn reaches the gate line directly at high frequency, and the follower's bias MNFB went from 3.5/11 to 2.4/11 (26 nA at typical). The loop has 72 to 76 degrees at the three corners, and the same step overshoots by 6% and rings once (01:35 UTC). CF lies on Metal5 and TopMetal1 over the existing devices, so the cell did not grow. A smaller MNFB (1.5 um, 14.5 nA) gave 74 to 79 degrees, but it lowered tn and raised the sinks' drift by 2.6 ppm/C at typical and 6.6 ppm/C at slow, so it was not taken.
+
+PTAT voltage from an NMOS pair
+------------------------------
+
+The first PTAT pair was NMOS, like the core's. The device bench showed why that cannot work here: an lv NMOS of 4/8 at 5 nA needs 10 to 12 mV less gate voltage at a V_DS of 0.8 V than at 0.15 V, from DIBL in weak inversion, and the diode of such a pair has only 15 to 100 mV of V_DS at ff and 70 C. The same DIBL is why the core's V_X reads 63 mV against U_T ln 8 = 54 mV. A PMOS of the same size moves 0.15 to 0.2 mV, and a PMOS diode keeps 170 mV or more at ff and 70 C. fb_ptat's pair is PMOS, with both sources' bodies on vdd, so V_P = U_T ln K with no slope factor.
+
+Gate tunnelling at the follower's high-impedance node
+-----------------------------------------------------
+
+With thin-oxide NMOS for the flipped follower MD and the fold MO, MB carried 1 to 7% more current than its sink NB at ff: the difference left D_B through MD's and MO's gates, 0.14 nA at 0 C and 0.26 nA at 70 C, and it bent the reading down at the hot end. The pair itself, in thin oxide, showed the same at its gate: 14 to 40 pA into MB's gate at ff from 0 to 70 C (1.4% of I_B at 70 C), which raised V_P above 50 C and put the fast corner's error over 1 C. Every device whose gate sits on D_B or G is now thick oxide (sg13_hv_nmos, sg13_hv_pmos). The thick-oxide pair gave a V_P that falls about 0.9% against T over 0 to 70 C, with little curvature and the same slope at every corner, which the -I_B term then cancels.
+
+Mirror gains in the PTAT output path
+------------------------------------
+
+The fold (MO against MD) and the output mirror (MQ against MQO) run at 1 to 10 nA in weak inversion. A threshold offset there gives a gain of exp(dV_T / n U_T), which drifts with temperature, so the one-point calibration leaves (T - T0) dV_T / (n U_T0). That is 3.5 times the error of the same offset on V_P. MO first had 2 um^2 of thick oxide, and the worst of 30 dies read 20 C. Larger fold units, a fold of two units against eight and two MQ units against twenty brought it to 3.6 C, 2.75 C and 3.65 C (the last with the output mirror's unit cut to a quarter for settling). The row stays open with three records in doc/attempts/.
+
+A positive loop through the header
+----------------------------------
+
+The core copy MPD first sat on vddp, the rail behind fb_ptat's header. The header's drop, driven by the output current, then changed MPD's V_SG and with it I_B, and D_B, MD, the output current and the header's drop closed a positive loop. The stability bench read the follower's loop gain as negative at DC, with a right-half-plane pole near 10 Hz. MPD now sits on vdd, where vgp is referred, with a thick-oxide switch MPS in its drain.
+
+Thin-oxide enable logic at fast and 70 C
+----------------------------------------
+
+With the NAND and the header in thin oxide, fb_ptat's own supply current with en_ptat low read 4.2 nA at fast_1p32V_70C, against 1 nA. Both are thick oxide now, and the off current reads 0.31, 0.28 and 0.69 nA at typical, slow and fast.

@@ -115,13 +115,13 @@ foreach {name d} {NA1 na ND1 nd NA2 na NB nb NA3 na ND2 nd NA4 na} {
 lappend row {*}[dummies {*}$sink DN1R vss]
 lappend rows [list N1 n $row]
 
-# Cascodes
+# Cascodes, MDC and MOC on vcp
 set row [devices sg13_lv_nmos 2 1 NAC1 g vcn na NAC2 g vcn na NAC3 g vcn na NAC4 g vcn na NBC db vcn nb]
-for {set k 1} {$k <= 8} {incr k} {lappend row {*}[devices sg13_lv_nmos 1 1 MDC$k s vgr sd]}
-lappend row {*}[devices sg13_lv_nmos 1 1 MOC1 q vgr qd MOC2 q vgr qd]
+for {set k 1} {$k <= 8} {incr k} {lappend row {*}[devices sg13_lv_nmos 1 1 MDC$k s vcp sd]}
+lappend row {*}[devices sg13_lv_nmos 1 1 MOC1 q vcp qd MOC2 q vcp qd]
 lappend rows [list N2 n $row]
 
-# Follower MD with the two MO units in the middle, then the pair's gate pull-down and the NAND's NMOS
+# Follower MD with the two MO units in the middle, then the pull-downs that park the cell and the NAND's NMOS
 set follower {sg13_hv_nmos 2 20}
 set row [dummies {*}$follower DN3L vss]
 foreach name {MD1 MD2 MD3 MD4 MO1 MO2 MD5 MD6 MD7 MD8} {
@@ -129,7 +129,8 @@ foreach name {MD1 MD2 MD3 MD4 MO1 MO2 MD5 MD6 MD7 MD8} {
     lappend row {*}[devices {*}$follower $name $d db vss]
 }
 lappend row {*}[dummies {*}$follower DN3R vss]
-lappend row {*}[devices sg13_hv_nmos 0.3 2 MNG g enb vss]
+lappend row {*}[devices sg13_hv_nmos 0.3 2 MNG g enb vss MNV vddp enb vss MNDB db enb vss MNQ q enb vss]
+lappend row {*}[devices sg13_hv_nmos 0.3 2 MNSD sd enb vss MNQD qd enb vss MNOP op enb vss MNQP qp enb vss]
 lappend row {*}[devices sg13_hv_nmos 0.3 1 MNE1 enb en ne MNE2 ne en_ptat vss]
 lappend rows [list N3 n $row]
 
@@ -145,10 +146,11 @@ for {set r 0} {$r < 5} {incr r} {
             lappend row {*}[devices {*}$hv_p MB$r$c db g s]
         }
     }
-    # thick-oxide header and NAND beside the pair
+    # thick-oxide header, core-copy switch and enb's capacitor beside the pair
     if {$r == 0} {
         lappend row {*}[devices sg13_hv_pmos 8 1 MH vddp enb vdd]
-        lappend row {*}[devices sg13_hv_pmos 0.5 1 MPE1 enb en vdd MPE2 enb en_ptat vdd MPS nd enb pd]
+        lappend row {*}[devices sg13_hv_pmos 0.5 1 MPS nd enb pd]
+        lappend row {*}[devices sg13_hv_pmos 10 10 MCE vdd enb vdd]
     }
     lappend rows [list P$r p $row]
 }
@@ -163,16 +165,17 @@ for {set k 1} {$k <= 20} {incr k} {
 lappend row {*}[dummies {*}$mirror DP6R vdd]
 lappend rows [list P6 p $row]
 
-# Output cascodes, MQC over MQ, then MPD
+# Output cascodes, MQC over MQ, then MPD and the NAND's PMOS
 set row {}
 for {set k 1} {$k <= 20} {incr k} {
     if {$k == 11} {lappend row {*}[devices sg13_lv_pmos 1.6 2 MQC1 q vcp qp MQC2 q vcp qp]}
     lappend row {*}[devices sg13_lv_pmos 1.6 2 MQOC$k iptat vcp op]
 }
 lappend row {*}[devices sg13_lv_pmos 0.3 25 MPD pd vgp vdd]
+lappend row {*}[devices sg13_lv_pmos 0.3 2 MPE1 enb en vdd MPE2 enb en_ptat vdd]
 lappend rows [list P7 p $row]
 
-set nets {vdd vss en en_ptat vgp vgr vcn vcp iptat enb ne vddp g nd pd db s na nb sd q qd qp op}
+set nets {vdd vss en en_ptat vgp vcn vcp iptat enb ne vddp g nd pd db s na nb sd q qd qp op}
 set k 0
 foreach net $nets {set spine($net) [expr {1.0 + 0.8 * $k}]; incr k}
 set x0 [expr {1.0 + 0.8 * [llength $nets] + 2.0}]
@@ -329,7 +332,7 @@ for {set i [expr {$boundary}]} {$i < $count} {incr i} {set pmos_right [expr {max
 rect nwell [expr {$x0 - 1.6}] $nwell_low [expr {$pmos_right + 1.0}] [expr {$channel_top($count) + 0.6}]
 
 # Ports on the spines
-foreach net {vdd vss en en_ptat vgp vgr vcn vcp iptat} {
+foreach net {vdd vss en en_ptat vgp vcn vcp iptat} {
     set y [lindex [lsort -real $spine_y($net)] 0]
     pin $net metal4 [expr {$spine($net) - 0.2}] [expr {$y - 0.2}] [expr {$spine($net) + 0.2}] [expr {$y + 0.2}]
 }

@@ -16,7 +16,7 @@ xcore vdd vss vgp vgr vcpc itrim vcn fb_core
 xstartup en vdd_startup vss vgp vcpc fb_startup
 xcascode vdd vss vcn vcp fb_cascode_bias
 xtrim vdd vss en itrim iset vcn trim0 trim1 trim2 trim3 trim4 trim5 fb_trim
-xptat vdd_ptat vss en en_ptat vgp vgr vcn vcp iptat fb_ptat
+xptat vdd_ptat vss en en_ptat vgp vcn vcp iptat fb_ptat
 xtree vdd vss en iset vcp isnk_lna isnk_mix isnk_vco isnk_bb isrc_lna isrc_mix isrc_vco isrc_bb fb_tree
 
 * Wire loads between blocks, estimated from the floorplan (about 0.1 fF/um)

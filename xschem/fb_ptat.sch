@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -800 0 0 {name=MPE1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MPE1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 -830 320 -860 {lab=vdd}
 C {lab_pin.sym} 320 -860 0 1 {name=l1 sig_type=std_logic lab=vdd}
 N 320 -770 320 -740 {lab=enb}
@@ -13,8 +13,8 @@ N 280 -800 240 -800 {lab=en}
 C {lab_pin.sym} 240 -800 0 0 {name=l3 sig_type=std_logic lab=en}
 N 320 -800 360 -800 {lab=vdd}
 C {lab_pin.sym} 360 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {enable NAND, thick oxide against leakage at fast, 70 C} 240 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -800 0 0 {name=MPE2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {enable NAND: thin-oxide pull-ups, so that enb follows vdd early in a ramp with en_ptat low; thick-oxide stack against leakage at ff, 70 C} 240 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -800 0 0 {name=MPE2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 740 -830 740 -860 {lab=vdd}
 C {lab_pin.sym} 740 -860 0 1 {name=l5 sig_type=std_logic lab=vdd}
 N 740 -770 740 -740 {lab=enb}
@@ -23,7 +23,7 @@ N 700 -800 660 -800 {lab=en_ptat}
 C {lab_pin.sym} 660 -800 0 0 {name=l7 sig_type=std_logic lab=en_ptat}
 N 740 -800 780 -800 {lab=vdd}
 C {lab_pin.sym} 780 -800 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {enable NAND, thick oxide against leakage at fast, 70 C} 660 -720 0 0 0.2 0.2 {}
+T {enable NAND: thin-oxide pull-ups, so that enb follows vdd early in a ramp with en_ptat low; thick-oxide stack against leakage at ff, 70 C} 660 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -800 0 0 {name=MNE1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1160 -830 1160 -860 {lab=enb}
 C {lab_pin.sym} 1160 -860 0 1 {name=l9 sig_type=std_logic lab=enb}
@@ -33,7 +33,7 @@ N 1120 -800 1080 -800 {lab=en}
 C {lab_pin.sym} 1080 -800 0 0 {name=l11 sig_type=std_logic lab=en}
 N 1160 -800 1200 -800 {lab=vss}
 C {lab_pin.sym} 1200 -800 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {enable NAND, thick oxide against leakage at fast, 70 C} 1080 -720 0 0 0.2 0.2 {}
+T {enable NAND: thin-oxide pull-ups, so that enb follows vdd early in a ramp with en_ptat low; thick-oxide stack against leakage at ff, 70 C} 1080 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -800 0 0 {name=MNE2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 -830 1580 -860 {lab=ne}
 C {lab_pin.sym} 1580 -860 0 1 {name=l13 sig_type=std_logic lab=ne}
@@ -43,7 +43,7 @@ N 1540 -800 1500 -800 {lab=en_ptat}
 C {lab_pin.sym} 1500 -800 0 0 {name=l15 sig_type=std_logic lab=en_ptat}
 N 1580 -800 1620 -800 {lab=vss}
 C {lab_pin.sym} 1620 -800 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {enable NAND, thick oxide against leakage at fast, 70 C} 1500 -720 0 0 0.2 0.2 {}
+T {enable NAND: thin-oxide pull-ups, so that enb follows vdd early in a ramp with en_ptat low; thick-oxide stack against leakage at ff, 70 C} 1500 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -800 0 0 {name=MH l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2000 -830 2000 -860 {lab=vdd}
 C {lab_pin.sym} 2000 -860 0 1 {name=l17 sig_type=std_logic lab=vdd}
@@ -77,6 +77,84 @@ C {lab_pin.sym} 2760 -800 0 0 {name=l303 sig_type=std_logic lab=enb}
 N 2840 -800 2880 -800 {lab=vdd}
 C {lab_pin.sym} 2880 -800 0 1 {name=l304 sig_type=std_logic lab=vdd}
 T {switch of the core copy, thick oxide} 2760 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 -800 0 0 {name=MNV l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3260 -830 3260 -860 {lab=vddp}
+C {lab_pin.sym} 3260 -860 0 1 {name=l310 sig_type=std_logic lab=vddp}
+N 3260 -770 3260 -740 {lab=vss}
+C {lab_pin.sym} 3260 -740 0 1 {name=l311 sig_type=std_logic lab=vss}
+N 3220 -800 3180 -800 {lab=enb}
+C {lab_pin.sym} 3180 -800 0 0 {name=l312 sig_type=std_logic lab=enb}
+N 3260 -800 3300 -800 {lab=vss}
+C {lab_pin.sym} 3300 -800 0 1 {name=l313 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3660 -800 0 0 {name=MNDB l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3680 -830 3680 -860 {lab=db}
+C {lab_pin.sym} 3680 -860 0 1 {name=l314 sig_type=std_logic lab=db}
+N 3680 -770 3680 -740 {lab=vss}
+C {lab_pin.sym} 3680 -740 0 1 {name=l315 sig_type=std_logic lab=vss}
+N 3640 -800 3600 -800 {lab=enb}
+C {lab_pin.sym} 3600 -800 0 0 {name=l316 sig_type=std_logic lab=enb}
+N 3680 -800 3720 -800 {lab=vss}
+C {lab_pin.sym} 3720 -800 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4080 -800 0 0 {name=MNQ l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4100 -830 4100 -860 {lab=q}
+C {lab_pin.sym} 4100 -860 0 1 {name=l318 sig_type=std_logic lab=q}
+N 4100 -770 4100 -740 {lab=vss}
+C {lab_pin.sym} 4100 -740 0 1 {name=l319 sig_type=std_logic lab=vss}
+N 4060 -800 4020 -800 {lab=enb}
+C {lab_pin.sym} 4020 -800 0 0 {name=l320 sig_type=std_logic lab=enb}
+N 4100 -800 4140 -800 {lab=vss}
+C {lab_pin.sym} 4140 -800 0 1 {name=l321 sig_type=std_logic lab=vss}
+T {vddp, db and q parked at vss while off, so that no node behind the header
+floats (the DC sweeps of the block failed on them), thick oxide} 3180 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -800 0 0 {name=MNSD l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4520 -830 4520 -860 {lab=sd}
+C {lab_pin.sym} 4520 -860 0 1 {name=l330 sig_type=std_logic lab=sd}
+N 4520 -770 4520 -740 {lab=vss}
+C {lab_pin.sym} 4520 -740 0 1 {name=l331 sig_type=std_logic lab=vss}
+N 4480 -800 4440 -800 {lab=enb}
+C {lab_pin.sym} 4440 -800 0 0 {name=l332 sig_type=std_logic lab=enb}
+N 4520 -800 4560 -800 {lab=vss}
+C {lab_pin.sym} 4560 -800 0 1 {name=l333 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4920 -800 0 0 {name=MNQD l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4940 -830 4940 -860 {lab=qd}
+C {lab_pin.sym} 4940 -860 0 1 {name=l334 sig_type=std_logic lab=qd}
+N 4940 -770 4940 -740 {lab=vss}
+C {lab_pin.sym} 4940 -740 0 1 {name=l335 sig_type=std_logic lab=vss}
+N 4900 -800 4860 -800 {lab=enb}
+C {lab_pin.sym} 4860 -800 0 0 {name=l336 sig_type=std_logic lab=enb}
+N 4940 -800 4980 -800 {lab=vss}
+C {lab_pin.sym} 4980 -800 0 1 {name=l337 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5340 -800 0 0 {name=MNOP l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5360 -830 5360 -860 {lab=op}
+C {lab_pin.sym} 5360 -860 0 1 {name=l338 sig_type=std_logic lab=op}
+N 5360 -770 5360 -740 {lab=vss}
+C {lab_pin.sym} 5360 -740 0 1 {name=l339 sig_type=std_logic lab=vss}
+N 5320 -800 5280 -800 {lab=enb}
+C {lab_pin.sym} 5280 -800 0 0 {name=l340 sig_type=std_logic lab=enb}
+N 5360 -800 5400 -800 {lab=vss}
+C {lab_pin.sym} 5400 -800 0 1 {name=l341 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5760 -800 0 0 {name=MNQP l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5780 -830 5780 -860 {lab=qp}
+C {lab_pin.sym} 5780 -860 0 1 {name=l342 sig_type=std_logic lab=qp}
+N 5780 -770 5780 -740 {lab=vss}
+C {lab_pin.sym} 5780 -740 0 1 {name=l343 sig_type=std_logic lab=vss}
+N 5740 -800 5700 -800 {lab=enb}
+C {lab_pin.sym} 5700 -800 0 0 {name=l344 sig_type=std_logic lab=enb}
+N 5780 -800 5820 -800 {lab=vss}
+C {lab_pin.sym} 5820 -800 0 1 {name=l345 sig_type=std_logic lab=vss}
+T {sd, qd, op and qp parked too, so that every node behind the header is defined while off} 4440 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6180 -800 0 0 {name=MCE l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 6200 -830 6200 -860 {lab=vdd}
+C {lab_pin.sym} 6200 -860 0 1 {name=l350 sig_type=std_logic lab=vdd}
+N 6200 -770 6200 -740 {lab=vdd}
+C {lab_pin.sym} 6200 -740 0 1 {name=l351 sig_type=std_logic lab=vdd}
+N 6160 -800 6120 -800 {lab=enb}
+C {lab_pin.sym} 6120 -800 0 0 {name=l352 sig_type=std_logic lab=enb}
+N 6200 -800 6240 -800 {lab=vdd}
+C {lab_pin.sym} 6240 -800 0 1 {name=l353 sig_type=std_logic lab=vdd}
+T {enb's capacitor to vdd: while a ramp is below the
+stack's threshold with en_ptat high, no NAND device
+conducts, and enb must follow vdd to keep the header off} 6120 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=MPD l=25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 -510 320 -540 {lab=vdd}
 C {lab_pin.sym} 320 -540 0 1 {name=l25 sig_type=std_logic lab=vdd}
@@ -173,11 +251,11 @@ N 1580 -190 1580 -220 {lab=s}
 C {lab_pin.sym} 1580 -220 0 1 {name=l59 sig_type=std_logic lab=s}
 N 1580 -130 1580 -100 {lab=sd}
 C {lab_pin.sym} 1580 -100 0 1 {name=l60 sig_type=std_logic lab=sd}
-N 1540 -160 1500 -160 {lab=vgr}
-C {lab_pin.sym} 1500 -160 0 0 {name=l61 sig_type=std_logic lab=vgr}
+N 1540 -160 1500 -160 {lab=vcp}
+C {lab_pin.sym} 1500 -160 0 0 {name=l61 sig_type=std_logic lab=vcp}
 N 1580 -160 1620 -160 {lab=vss}
 C {lab_pin.sym} 1620 -160 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {1/1 cascode, one per MD unit} 1500 -80 0 0 0.2 0.2 {}
+T {1/1 cascode on vcp, one per MD unit, so that MD and MO see one V_DS} 1500 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -160 0 0 {name=MD l=20u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 N 2000 -190 2000 -220 {lab=sd}
 C {lab_pin.sym} 2000 -220 0 1 {name=l63 sig_type=std_logic lab=sd}
@@ -194,11 +272,11 @@ N 2420 -190 2420 -220 {lab=q}
 C {lab_pin.sym} 2420 -220 0 1 {name=l67 sig_type=std_logic lab=q}
 N 2420 -130 2420 -100 {lab=qd}
 C {lab_pin.sym} 2420 -100 0 1 {name=l68 sig_type=std_logic lab=qd}
-N 2380 -160 2340 -160 {lab=vgr}
-C {lab_pin.sym} 2340 -160 0 0 {name=l69 sig_type=std_logic lab=vgr}
+N 2380 -160 2340 -160 {lab=vcp}
+C {lab_pin.sym} 2340 -160 0 0 {name=l69 sig_type=std_logic lab=vcp}
 N 2420 -160 2460 -160 {lab=vss}
 C {lab_pin.sym} 2460 -160 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {1/1 cascode} 2340 -80 0 0 0.2 0.2 {}
+T {1/1 cascode on vcp} 2340 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 160 0 0 {name=MO l=20u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 N 320 130 320 100 {lab=qd}
 C {lab_pin.sym} 320 100 0 1 {name=l71 sig_type=std_logic lab=qd}
@@ -255,7 +333,6 @@ C {iopin.sym} -100 -760 0 0 {name=p1 lab=vss}
 C {ipin.sym} -100 -720 0 0 {name=p2 lab=en}
 C {ipin.sym} -100 -680 0 0 {name=p3 lab=en_ptat}
 C {ipin.sym} -100 -640 0 0 {name=p4 lab=vgp}
-C {ipin.sym} -100 -600 0 0 {name=p5 lab=vgr}
 C {ipin.sym} -100 -560 0 0 {name=p6 lab=vcn}
 C {ipin.sym} -100 -520 0 0 {name=p7 lab=vcp}
 C {opin.sym} -100 -480 0 0 {name=p8 lab=iptat}

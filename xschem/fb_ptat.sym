@@ -28,15 +28,12 @@ T {en_ptat} -95 64 0 0 0.15 0.15 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=vgp dir=in}
 L 7 -120 90 -100 90 {}
 T {vgp} -95 84 0 0 0.15 0.15 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=vgr dir=in}
+B 5 -122.5 107.5 -117.5 112.5 {name=vcn dir=in}
 L 7 -120 110 -100 110 {}
-T {vgr} -95 104 0 0 0.15 0.15 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=vcn dir=in}
+T {vcn} -95 104 0 0 0.15 0.15 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=vcp dir=in}
 L 7 -120 130 -100 130 {}
-T {vcn} -95 124 0 0 0.15 0.15 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=vcp dir=in}
+T {vcp} -95 124 0 0 0.15 0.15 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=iptat dir=out}
 L 7 -120 150 -100 150 {}
-T {vcp} -95 144 0 0 0.15 0.15 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=iptat dir=out}
-L 7 -120 170 -100 170 {}
-T {iptat} -95 164 0 0 0.15 0.15 {}
+T {iptat} -95 144 0 0 0.15 0.15 {}

@@ -24,7 +24,7 @@ Block diagram
                 +------------>|               fb_cascode_bias              |
                 |             +------+-------------------------------+-----+
                 |                    | vcn                           | vcp
-                | vgp, vgr    +------v-------------------------------v-----+
+                | vgp         +------v-------------------------------v-----+
                 +------------>|                  fb_ptat                   +--> iptat
                               +----------------------^---------------------+
                                                      | en, en_ptat
@@ -102,9 +102,84 @@ iptat is a current proportional to absolute temperature for an on-chip temperatu
 
 The sensor reads the temperature as T = 300.15 K x iptat / iptat(27 C), with iptat(27 C) measured once per die at its supply. The error figures below are taken exactly that way, over 0 to 70 C at each corner's supply.
 
-en_ptat high with en high turns the cell on. Either pin low opens a thick-oxide header in front of every branch of the cell and holds the pair's gate low, so that at the next turn-on MA charges it from below. The cell loads the core only with gates (MPD on vgp, the cascodes MDC and MOC on vgr), so the bias outputs do not move when en_ptat toggles (row ptat_mode). Own power is specified with en_ptat low, and iptat is subtracted like a source output when it is on.
+en_ptat high with en high turns the cell on. Either pin low opens a thick-oxide header in front of every branch of the cell and holds the pair's gate low, so that at the next turn-on MA charges it from below. The cell loads the core with one gate, MPD's on vgp, and the cascode bias with gates on vcn and vcp, so the bias outputs do not move when en_ptat toggles (row ptat_mode). While the cell is off, thick-oxide pull-downs park every node behind the header at vss. Own power is specified with en_ptat low, and iptat is subtracted like a source output when it is on.
 
-PTAT_FIGURES
+The figures below come from ``signoff run signoff/fantail_bias.toml`` of 2026-12-23 09:41 UTC on the extracted cells (benches ``ptat``, ``ptat_error`` and ``compliance``). iptat is given at each corner's own temperature and supply.
+
+.. list-table:: PTAT output
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - Parameter
+     - typ_1p20V_27C
+     - slow_1p08V_0C
+     - fast_1p32V_70C
+     - Unit
+     - Limit
+   * - iptat at the corner's temperature
+     - 104.9
+     - 86.6
+     - 133.5
+     - nA
+     -
+   * - Temperature error after one-point calibration, 0 to 70 C
+     - 0.20
+     - 0.27
+     - 0.55
+     - C
+     - 1 (stretch 0.5)
+   * - Reading change over 1.08 to 1.32 V at 27 C
+     - 0.27
+     - 0.29
+     - 0.27
+     - C
+     - 1
+   * - iptat and the cell's own current with en_ptat low
+     - 0.32
+     - 0.24
+     - 0.88
+     - nA
+     - 1
+   * - The cell's own current with en_ptat high, iptat excluded
+     - 79.6
+     - 67.2
+     - 97.8
+     - nA
+     - 100
+   * - Largest change of a bias output when en_ptat toggles
+     - 0.016
+     - 0.011
+     - 0.052
+     - \%
+     - 0.1
+   * - iptat within 0.1% after en_ptat rises
+     - 45
+     - 55
+     - 38
+     - us
+     - 100
+   * - iptat within 0.1% after a 10 us supply ramp
+     - 81
+     - 112
+     - 60
+     - us
+     - 100
+   * - Own power with en_ptat high, iptat subtracted
+     - 1.07
+     - 0.86
+     - 1.70
+     - uW
+     - 1.5 at typical
+   * - Change of iptat from 0 to 0.73 V at its pin
+     -
+     - 0.004
+     -
+     - \%
+     - 2
+
+Over 30 mismatch samples at typical, each die calibrated at 27 C on its own, the worst error lies between 0.31 and 2.84 C (mean 1.27 C), and 9 of the 30 dies exceed the 1.5 C row. The pair and its sinks hold the offset of V_P near 0.85 mV, about 0.4 C of sigma at 70 C. Most of the spread comes from the gain of the output path: the fold and the output mirror run in weak inversion, where a threshold offset gives a gain that drifts with U_T and that a one-point calibration cannot remove. The settling after a ramp misses at slow_1p08V_0C by 12 us, because the pair's gate is left high by the ramp and NA discharges it at I_A. At the crossings of the corners (ff transistors with wcs resistors) the one-point error reaches 1.31 C (``signoff sim`` of ptat_error on the crossings configuration, 2026-12-23 09:57 UTC), because the -I_B term tracks the resistor only as far as the corner table pairs them. These three are listed as open.
+
+The kit's rppd was checked in a trial deck before it was used: a 0.5 by 100 um segment reads 50.9 kohm at 27 C, its temperature coefficient over 0 to 70 C is +173 ppm/K, and its current noise is 4kT/R (0.57 pA/rtHz) at 1 MHz with a flicker term that reaches 3.8 pA/rtHz at 1 Hz, so the model carries both.
 
 Electrical characteristics
 --------------------------
@@ -113,7 +188,7 @@ Minimum and maximum are taken over the three corners, and typical is the typ_1p2
 
 .. generated: electrical
 
-This table was generated by scripts/tables.tcl from signoff run signoff/fantail_bias.toml, 2026-12-23 03:22 UTC, signoff 1.6c and from signoff run signoff/fb_trim.toml, 2026-12-23 01:54 UTC, signoff 1.6c.
+This table was generated by scripts/tables.tcl from signoff run signoff/fantail_bias.toml, 2026-12-23 09:41 UTC, signoff 1.6c and from signoff run signoff/fb_trim.toml, 2026-12-23 09:45 UTC, signoff 1.6c.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -127,7 +202,7 @@ This table was generated by scripts/tables.tcl from signoff run signoff/fantail_
      - Unit
      - Source
    * - Output current after trim
-     - trimmed, 1.08 to 1.32 V and 0 to 70 C, bounds from the systematic error, 250 nA x (1 +/- 1.50%)
+     - trimmed, 1.08 to 1.32 V and 0 to 70 C, bounds from the systematic error, 250 nA x (1 +/- 1.54%)
      - 246
      - 250
      - 254
@@ -135,65 +210,65 @@ This table was generated by scripts/tables.tcl from signoff run signoff/fantail_
      - extracted
    * - Systematic error after trim
      - 1.08 to 1.32 V and 0 to 70 C, excluding mismatch, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 1.04
-     - 1.04
-     - 1.50
+     - 1.02
+     - 1.02
+     - 1.54
      - \%
      - extracted
    * - Total accuracy
      - systematic error + 3 x branch mismatch sigma, Typ at typ_1p20V_27C, Max from the worst corner
      -
-     - 3.55
-     - 4.01
+     - 3.56
+     - 4.08
      - \%
      - extracted
    * - Branch mismatch sigma
      - c4-corrected spread of the eight outputs, typ_1p20V_27C, mean of 30 samples
      -
-     - 0.838
+     - 0.848
      -
      - \%
      - extracted
    * - Common mismatch removed by trim
      - spread of the mean of the eight outputs, typ_1p20V_27C, sigma/mean of 30 samples
      -
-     - 4.22
+     - 4.38
      -
      - \%
      - extracted
    * - Error at mid code before trim
      - whole block from a ramped supply, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 0.270
-     - 1.84
-     - 1.84
+     - 0.286
+     - 1.81
+     - 1.81
      - \%
      - extracted
    * - Temperature coefficient
      - box method over 0 to 70 C, Typ at typ_1p20V_27C, Min and Max over the three corners
      - 90.9
      - 90.9
-     - 197
+     - 196
      - ppm/C
      - extracted
    * - Temperature coefficient over mismatch samples
      - box method over 0 to 70 C, 30 mismatch samples at each of typ_1p20V_27C, slow_1p08V_0C, fast_1p32V_70C, Typ is the mean at typ_1p20V_27C
-     - 80.3
-     - 137
-     - 511
+     - 72.4
+     - 141
+     - 484
      - ppm/C
      - extracted
    * - Line sensitivity
      - 1.08 to 1.32 V, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 2.73
-     - 2.95
-     - 3.32
+     - 3.00
+     - 3.00
+     - 3.34
      - %/V
      - extracted
    * - Supply rejection
      - fractional current change over fractional supply change, derived as line sensitivity / 100 x 1.2 V, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 0.0327
-     - 0.0355
-     - 0.0399
+     - 0.0360
+     - 0.0360
+     - 0.0401
      -
      - extracted
    * - Sink compliance
@@ -207,14 +282,14 @@ This table was generated by scripts/tables.tcl from signoff run signoff/fantail_
      - change of any source from 0 to 0.73 V, at slow_1p08V_0C only
      -
      -
-     - 0.00812
+     - 0.00831
      - \%
      - extracted
    * - Start-up after a 10 us ramp
      - until every output stays within 1% of final, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 43.2
-     - 64.9
-     - 64.9
+     - 45.1
+     - 66.1
+     - 66.1
      - us
      - extracted
    * - Start-up after a 1 ms ramp
@@ -233,16 +308,16 @@ This table was generated by scripts/tables.tcl from signoff run signoff/fantail_
      - extracted
    * - Restart after en rises
      - until every output stays within 1% of final, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 58.0
-     - 72.0
-     - 72.0
+     - 61.6
+     - 73.9
+     - 73.9
      - us
      - extracted
    * - Output with en low
      - largest output, code 63, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 0.00399
-     - 0.0108
-     - 0.173
+     - 0.00597
+     - 0.0218
+     - 0.223
      - nA
      - extracted
    * - Own power
@@ -282,14 +357,14 @@ This table was generated by scripts/tables.tcl from signoff run signoff/fantail_
      - extracted
    * - Model agreement
      - model output current against the transistors, 0 to 70 C, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 0.0733
+     - 0.0735
      - 0.279
-     - 0.730
+     - 0.731
      - \%
      - model against extracted
    * - Model box drift
      - the model's own box drift over 0 to 70 C, Typ at typ_1p20V_27C, Min and Max over the three corners
-     - 55.5
+     - 54.1
      - 56.6
      - 120
      - ppm/C
@@ -326,6 +401,13 @@ This table was generated by scripts/tables.tcl from signoff run signoff/fantail_
      - drawn cell, from signoff/fb_tree.toml
      -
      - 11467
+     -
+     - um^2
+     - extracted
+   * - Area of fb_ptat
+     - drawn cell, from signoff/fb_ptat.toml
+     -
+     - 36396
      -
      - um^2
      - extracted

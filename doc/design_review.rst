@@ -347,7 +347,7 @@ The new start-up and the faster core went to a reviewer with only the specificat
 Plan review of the PTAT output
 ------------------------------
 
-fb_ptat's plan went to a reviewer with only the specification, the plan of the block and the cell's own plan (its equations, sizes and the figures of the first schematic runs). Before it, V_X of today's core was measured again on the row's fit, in trial runs of a copy of the function deck swept over temperature on the extracted block: 1.01 C at typical, 0.92 C at slow and 5.4 C at fast_1p32V_70C, where MN1's diode drops to 80 to 100 mV and leaves saturation above 50 C. A buffer of V_X could therefore not serve, and fb_ptat makes its own PTAT voltage from a copy of the core's operating point. PT-3 comes from the review of the plan for the PTAT, restart and supply-rejection work. Runs named here are ``signoff sim`` runs of signoff/fantail_bias.toml on the drawn cells, 2026-12-23 07:35 to 07:50 UTC, unless the entry says otherwise.
+fb_ptat's plan went to a reviewer with only the specification, the plan of the block and the cell's own plan (its equations, sizes and the figures of the first schematic runs). Before it, V_X of today's core was measured again on the row's fit, in trial runs of a copy of the function deck swept over temperature on the extracted block: 1.01 C at typical, 0.92 C at slow and 5.4 C at fast_1p32V_70C, where MN1's diode drops to 80 to 100 mV and leaves saturation above 50 C. A buffer of V_X could therefore not serve, and fb_ptat makes its own PTAT voltage from a copy of the core's operating point. PT-3 comes from the review of the plan for the PTAT, restart and supply-rejection work. Runs named here are ``signoff sim`` runs of signoff/fantail_bias.toml on the drawn cells, 2026-12-23 09:27 to 09:31 UTC, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -366,13 +366,13 @@ fb_ptat's plan went to a reviewer with only the specification, the plan of the b
    * - PV-1
      - high
      - The budget left out the fold (MO against MD) and the output mirror (MQ against MQO). In weak inversion their threshold offsets give a gain that drifts with U_T, and MO at 2 um^2 gave a worst die near 9 C.
-     - Held. The fold grew to 2/20 units and to two MO units against eight MD, and MQ to two units against twenty MQO. Trial runs read 20 C, 3.6 C and 2.75 C for the worst of 30 dies. The row is missed and listed in signoff/pending, with the records doc/attempts/ptat_mismatch_1.rst to _3.rst.
+     - Held. The fold grew to 2/20 units and to two MO units against eight MD, and MQ to two units against twenty MQO. Trial runs read 20 C, 3.6 C and 2.75 C for the worst of 30 dies, and the drawn cell 2.84 C in the run of 2026-12-23 09:41 UTC. The row is missed and listed in signoff/pending, with the records doc/attempts/ptat_mismatch_1.rst to _3.rst.
      - ``ptat_error`` on 30 samples at typical (row ptat_mismatch).
    * - PV-2
      - high
      - I_B comes from the core, so I_B R holds still over the corners only because the corner table pairs ss with wcs resistors. With ff transistors and wcs rppd the error at 70 C grows by about 0.9 C.
      - Not changed. ``make crossings`` now runs ptat_error at ss with bcs resistors and at ff with wcs resistors, and at typical, 70 C and 1.08 V.
-     - ``signoff sim`` of ptat_error on signoff/crossings/crossings.toml at ss_1p08V_0C_bcs and ff_1p32V_70C_wcs (figures below the table).
+     - ``signoff sim`` of ptat_error on signoff/crossings/crossings.toml, 2026-12-23 09:57 UTC: 1.31 C at ff_1p32V_70C_wcs and 0.99 C at ss_1p08V_0C_bcs, against 1 C. The ff case is listed as open in signoff/pending (ptat-crossings).
    * - PV-3
      - medium
      - The budget had no line for the spread of I_B, which carries the core's 4.2% common sigma and the copy MPD.
@@ -381,17 +381,17 @@ fb_ptat's plan went to a reviewer with only the specification, the plan of the b
    * - PV-4
      - high
      - Settling after the supply ramp was not shown, and the output mirror's diode at 4 nA has a slow pole.
-     - Held. The output mirror's unit went from 2.5/10 to 1.25/5 and the fold to two units. After a ramp iptat settles within 0.1% in 80, 110 and 59 us at typical, slow and fast. The slow corner misses by 10 us, because the pair's gate slews down from where the ramp leaves it; it is listed in signoff/pending with doc/attempts/ptat_settle_ramp_1.rst to _3.rst.
-     - ``ptat`` rows ptat_settle_ramp and ptat_settle_enable (44, 55 and 36 us after en_ptat rises).
+     - Held. The output mirror's unit went from 2.5/10 to 1.25/5 and the fold to two units. After a ramp iptat settles within 0.1% in 81, 112 and 60 us at typical, slow and fast. The slow corner misses by 10 us, because the pair's gate slews down from where the ramp leaves it; it is listed in signoff/pending with doc/attempts/ptat_settle_ramp_1.rst to _3.rst.
+     - ``ptat`` rows ptat_settle_ramp and ptat_settle_enable (45, 55 and 38 us after en_ptat rises).
    * - PV-5
      - high
      - S is not a low-impedance node (about 1.6 Mohm), so its pole could sit near the follower loop's crossover and leave under 45 degrees.
-     - Did not hold on the drawn cell. The loop crosses unity near 38 kHz with 84 degrees at typical and has 25.5 dB of gain margin. Its DC gain is 73 dB with the dominant pole near 4 Hz, so the stability sweep now starts at 0.1 Hz, and it ends at 1 THz because the extracted capacitance between MD's drain and gate wiring leaves a floor near -30 dB whose phase reaches -180 degrees only above 10 GHz.
+     - Did not hold on the drawn cell. In the run of 2026-12-23 09:41 UTC the loop has 84.1, 83.8 and 84.6 degrees and 25.2, 25.3 and 25.0 dB at typical, slow and fast, crossing unity near 38 kHz. Its DC gain is 73 dB with the dominant pole near 4 Hz, so the stability sweep now starts at 0.1 Hz, and it ends at 1 THz because the extracted capacitance between MD's drain and gate wiring leaves a floor near -30 dB whose phase reaches -180 degrees only above 10 GHz.
      - ``stability`` (loop ptat, cut at MD's gate), rows loop_phase_margin and loop_gain_margin.
    * - PV-6
      - medium
      - The off current counted only the header and iptat, not the NAND or the gate currents.
-     - Held. The ptat bench reads the cell's whole supply pin on its own ammeter. With thin-oxide gates the NAND and header drew 4.2 nA at fast_1p32V_70C with en_ptat low. Both moved to thick oxide, and the off current reads 0.31, 0.28 and 0.69 nA at typical, slow and fast.
+     - Held. The ptat bench reads the cell's whole supply pin on its own ammeter. With thin-oxide gates the NAND and header drew 4.2 nA at fast_1p32V_70C with en_ptat low. The header and the NAND's stack are thick oxide, its pull-ups small thin-oxide PMOS, and a thick-oxide capacitor holds enb up during a ramp (failure notes, the enable logic). The off current reads 0.32, 0.24 and 0.88 nA at typical, slow and fast.
      - ``ptat`` row ptat_off.
    * - PV-7
      - medium

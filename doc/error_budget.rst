@@ -371,3 +371,88 @@ Summed in quadrature, and against 30 samples:
 The sums agree with the samples within the 13% or so to which 30 samples fix a sigma. The worst output's drift changes sign between corners and folds near zero slope, so its per-mV figures are local slopes and the drift sum is taken over draws of the linear model rather than in quadrature. Three terms lead the common sigma: MP2's threshold (MP2 is the diode for every PMOS copy, so it moves I_C by 5.5% per mV), MN1's threshold across the small V_X, and the width of MR, where 4 nm of a 0.5 um width moves the current by about 2%. The same MP2 and MN1 lead the drift spread. Splitting MR, MN3 and MN4 into series segments would halve their width variance at no cost in area, and a larger PMOS mirror would cut MP2's term, at the cost of capacitance on vgp. Neither is drawn yet.
 
 The trim window holds three sigmas of the 3% row at every corner: the chosen code leaves room for a die 55% high and 26% low (rows trim_room_high and trim_room_low, at least 9%, run of 03:22 UTC). At 4.22% a die 3 sigmas low (12.7%) still fits. The drift spread leaves 2 of the 90 samples above 400 ppm/C, both at fast_1p32V_70C, where the nominal die is bowed near 200 ppm/C (row tc_mismatch).
+
+PTAT output
+-----------
+
+The row reads iptat after a one-point calibration at 27 C, as T = 300.15 K x iptat / iptat(27 C), and takes the largest error over 0 to 70 C at the corner's supply. Three terms make the systematic error, and in fb_ptat they are made to cancel rather than to be small one by one:
+
+- The pair's V_P = U_T ln 32 falls a little against T, about 0.9% of V_P / T over 0 to 70 C in trial runs of the thick-oxide pair, with little curvature and the same slope at every corner.
+- rppd's temperature coefficient stays in the reading whole. A trial deck read +173 ppm/K over 0 to 70 C for a 0.5 x 100 um segment, which alone costs about -2.5 C at 70 C.
+- The flipped follower subtracts I_B (about 8% of the resistor current) from iptat. A constant subtracted current is an intercept above 0 K, which tilts the reading upwards at the hot end and cancels the two falls above. I_B is set by the length of MPD.
+
+In the run of 2026-12-23 09:41 UTC (``signoff run signoff/fantail_bias.toml``, extracted cells) the sum reads 0.20, 0.27 and 0.55 C at typical, slow and fast against the 1 C row, and the reading moves 0.27 to 0.29 C over 1.08 to 1.32 V. The cancellation rests on I_B R staying near 7.7 mV, which the corner table gives because its slow transistors come with high resistors. At ff transistors with wcs resistors the error reaches 1.31 C (``signoff sim`` of ptat_error on the crossings configuration, 2026-12-23 09:57 UTC), which is listed as open.
+
+Mismatch enters two ways. An offset on V_P costs (T0 - T) times the offset over V_P, about 0.4 C per mV at 70 C. An offset between the two devices of a weakly inverted mirror in the output path (MO against MD, MQ against MQO) is worse: it gives a gain exp(dV_T / n U_T) that drifts with U_T, which the calibration cannot remove, about 1.0 to 1.4 C per mV at 70 C. The table gives each device's share from a threshold probe, a 1 mV source in series with its gate in a copy of the schematic netlist, on the ptat_error bench at typical with the other cells extracted (2026-12-23 09:55 UTC). The sigma is the kit's A_VT / sqrt(WL) for the whole group of units (3.9 and 2.2 mV um for thin-oxide NMOS and PMOS, 7.0 and 4.5 mV um for thick oxide). The shares are magnitudes of the error at 0 C and at 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Sigma (mV)
+     - Error per mV at 0 C / 70 C (C)
+     - Share at 0 C (C)
+     - Share at 70 C (C)
+   * - MA (pair, diode)
+     - 2 x 4/8, thick oxide
+     - 0.56
+     - +0.24 / -0.39
+     - 0.14
+     - 0.22
+   * - MB (pair)
+     - 16 x 4/8, thick oxide
+     - 0.20
+     - -0.24 / +0.39
+     - 0.05
+     - 0.08
+   * - NA (sink)
+     - 4 x 0.3/50
+     - 0.50
+     - +0.20 / -0.33
+     - 0.10
+     - 0.16
+   * - NB (sink)
+     - 1 x 0.3/50
+     - 1.01
+     - -0.26 / +0.42
+     - 0.26
+     - 0.42
+   * - ND (sink diode)
+     - 2 x 0.3/50
+     - 0.71
+     - +0.06 / -0.08
+     - 0.04
+     - 0.06
+   * - MPD (core copy)
+     - 0.3/25
+     - 0.80
+     - +0.04 / -0.05
+     - 0.03
+     - 0.04
+   * - MD (follower)
+     - 8 x 2/20, thick oxide
+     - 0.39
+     - -0.61 / +1.03
+     - 0.24
+     - 0.40
+   * - MO (fold)
+     - 2 x 2/20, thick oxide
+     - 0.78
+     - +0.60 / -1.01
+     - 0.47
+     - 0.79
+   * - MQ (output diode)
+     - 2 x 1.25/5
+     - 0.62
+     - +0.85 / -1.36
+     - 0.53
+     - 0.85
+   * - MQO (output)
+     - 20 x 1.25/5
+     - 0.20
+     - -0.84 / +1.36
+     - 0.17
+     - 0.27
+
+Summed in quadrature the table gives 0.82 C of sigma at 0 C and 1.36 C at 70 C, of which the pair and its sinks give 0.51 C at 70 C and the output path 1.26 C. Over 30 extracted samples the worst die reads 0.31 to 2.84 C (mean 1.27 C) in the same run, which fits a sigma near 1.3 C at 70 C. The row of 1.5 C needs the output path near 0.5 C of sigma, so MO and MQ would need about six times their area, or a fold and mirror in moderate inversion at several times the current, which the 100 nA overhead row does not leave room for at fast_1p32V_70C. The row stays open with three records in doc/attempts/.

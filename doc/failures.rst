@@ -215,14 +215,25 @@ With thin-oxide NMOS for the flipped follower MD and the fold MO, MB carried 1 t
 Mirror gains in the PTAT output path
 ------------------------------------
 
-The fold (MO against MD) and the output mirror (MQ against MQO) run at 1 to 10 nA in weak inversion. A threshold offset there gives a gain of exp(dV_T / n U_T), which drifts with temperature, so the one-point calibration leaves (T - T0) dV_T / (n U_T0). That is 3.5 times the error of the same offset on V_P. MO first had 2 um^2 of thick oxide, and the worst of 30 dies read 20 C. Larger fold units, a fold of two units against eight and two MQ units against twenty brought it to 3.6 C, 2.75 C and 3.65 C (the last with the output mirror's unit cut to a quarter for settling). The row stays open with three records in doc/attempts/.
+The fold (MO against MD) and the output mirror (MQ against MQO) run at 1 to 10 nA in weak inversion. A threshold offset there gives a gain of exp(dV_T / n U_T), which drifts with temperature, so the one-point calibration leaves (T - T0) dV_T / (n U_T0). That is 3.5 times the error of the same offset on V_P. MO first had 2 um^2 of thick oxide, and the worst of 30 dies read 20 C. Larger fold units, a fold of two units against eight and two MQ units against twenty brought it to 3.6 C, 2.75 C and 3.65 C (the last with the output mirror's unit cut to a quarter for settling, 2.84 C in the whole run of 09:41 UTC). The error budget's probes put most of it on MO and MQ. The row stays open with three records in doc/attempts/.
 
 A positive loop through the header
 ----------------------------------
 
 The core copy MPD first sat on vddp, the rail behind fb_ptat's header. The header's drop, driven by the output current, then changed MPD's V_SG and with it I_B, and D_B, MD, the output current and the header's drop closed a positive loop. The stability bench read the follower's loop gain as negative at DC, with a right-half-plane pole near 10 Hz. MPD now sits on vdd, where vgp is referred, with a thick-oxide switch MPS in its drain.
 
-Thin-oxide enable logic at fast and 70 C
-----------------------------------------
+The enable logic between leakage and a ramp
+-------------------------------------------
 
-With the NAND and the header in thin oxide, fb_ptat's own supply current with en_ptat low read 4.2 nA at fast_1p32V_70C, against 1 nA. Both are thick oxide now, and the off current reads 0.31, 0.28 and 0.69 nA at typical, slow and fast.
+With the NAND and the header in thin oxide, fb_ptat's own supply current with en_ptat low read 4.2 nA at fast_1p32V_70C, against 1 nA, most of it gate tunnelling. An all-thick-oxide NAND read 0.69 nA, but on the extracted cell the 10 us ramp at slow_1p08V_0C then stopped on a time step too small at 5.4 us in the function and startup_fast benches: below the thick-oxide threshold no NAND device conducts and enb floats on its wiring capacitance while the header's gate goes with it. Thin-oxide NMOS in the stack fixed the ramp and brought back 1.7 to 4 nA of leakage. The NAND now has thin-oxide PMOS pull-ups (0.3/2), which pull enb up early in a ramp with en_ptat low, a thick-oxide NMOS stack, and a thick-oxide MOS capacitor (10/10) from enb to vdd that holds enb up in a ramp with en_ptat high, until the stack conducts. The off current reads 0.32, 0.24 and 0.88 nA at typical, slow and fast.
+
+Floating nodes behind the header
+--------------------------------
+
+With only the pair's gate parked while en_ptat was low, every node behind the header (vddp, S, D_B, q and the cascode nodes) was set by leakage alone. The block's DC sweeps then failed or jumped to the core's zero state: in the first whole run the temperature, line, trim and model benches printed no figure at typical, and the model's supply sweep at fast later read a line term of -4.5. Every such node now has a thick-oxide pull-down on enb (vddp, D_B, q, sd, qd, op and qp), and the sweeps hold at every corner.
+
+Cascode gates on a core node
+----------------------------
+
+MDC and MOC first had their gates on the core's vgr. Once the cell parked its nodes at vss while off, their channels sat at 0 V under a 0.58 V gate, and the tunnelling current that vgr then fed changed the core by 0.2% at typical and 0.7% at fast_1p32V_70C between en_ptat low and high, against 0.1%. With their gates on q the cut at MD's gate read the follower loop as positive at DC, because q follows MO's current and MDC's gate moved MD's drain. The gates now sit on vcp, from the cascode bias, which no loop of the cell reaches, and the mode change reads 0.016, 0.011 and 0.052%.
+

@@ -305,7 +305,10 @@ def write_captions(outdir, run_line):
         for name, caption in CAPTIONS:
             handle.write(f".. figure:: {name}\n\n   {caption} From {run_line}.\n\n")
         handle.write(".. figure:: layout_fb_core.png\n\n   Layout of fb_core as drawn by layout/fb_core.tcl, "
-                     "pictured by make layout-png.\n")
+                     "pictured by make layout-png.\n\n")
+        handle.write(".. figure:: layout_fb_ptat.png\n\n   Layout of fb_ptat as drawn by layout/fb_ptat.tcl, "
+                     "pictured by make layout-png: the PTAT pair's array of thick-oxide units with dummies, the sink, "
+                     "follower and output-mirror rows, and the rppd resistor of 40 segments at the right.\n")
     print(f"wrote {path}")
 
 

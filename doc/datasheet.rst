@@ -98,7 +98,7 @@ The start-up fires once per ramp or rise of en. A supply dip does not re-arm it 
 PTAT output
 -----------
 
-iptat is a current proportional to absolute temperature for an on-chip temperature sensor. fb_ptat makes it from its own copy of the core's operating point. A thick-oxide PMOS pair in weak inversion shares one gate: MA (two units, diode) runs at I_A and MB (sixteen units) at I_B = I_A / 4, both set by NMOS sinks that copy the core current through MPD. With a common body the difference of their source voltages is V_P = U_T ln(8 I_A / I_B) = U_T ln 32, 93 mV at 27 C. V_P sits across a 2.08 Mohm rppd resistor, and a flipped follower (MD) holds MB at exactly I_B, so MD carries V_P / R - I_B. A quarter of MD's current is folded into a cascoded PMOS mirror of ratio 10, which is iptat. The -I_B term is an intercept that cancels the resistor's +170 ppm/K and the pair's own slight fall of V_P / T, so the reading after a one-point calibration stays within 0.2 to 0.6 C.
+iptat is a current proportional to absolute temperature for an on-chip temperature sensor. fb_ptat makes it from its own copy of the core's operating point. A thick-oxide PMOS pair in weak inversion shares one gate: MA (two units, diode) runs at I_A and MB (sixteen units) at I_B = I_A / 4, both set by NMOS sinks that copy the core current through MPD. With a common body the difference of their source voltages is V_P = U_T ln(8 I_A / I_B) = U_T ln 32, 93 mV at 27 C. V_P sits across an rppd resistor of about 2.04 Mohm (40 segments of 0.5 x 100 um), and a flipped follower (MD) holds MB at exactly I_B, so MD carries V_P / R - I_B. A quarter of MD's current is folded into a cascoded PMOS mirror of ratio 10, which is iptat. The -I_B term is an intercept that cancels the resistor's +170 ppm/K and the pair's own slight fall of V_P / T, so the reading after a one-point calibration stays within 0.2 to 0.6 C.
 
 The sensor reads the temperature as T = 300.15 K x iptat / iptat(27 C), with iptat(27 C) measured once per die at its supply. The error figures below are taken exactly that way, over 0 to 70 C at each corner's supply.
 

@@ -244,7 +244,7 @@ N 1160 -190 1160 -220 {lab=vddp}
 C {lab_pin.sym} 1160 -220 0 1 {name=l57 sig_type=std_logic lab=vddp}
 N 1160 -130 1160 -100 {lab=s}
 C {lab_pin.sym} 1160 -100 0 1 {name=l58 sig_type=std_logic lab=s}
-T {0.5/4000 (about 2.08 MOhm),
+T {0.5/4000 (about 2.03 MOhm at typical),
 drawn as bent segments in series} 1080 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -160 0 0 {name=MDC l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 1580 -190 1580 -220 {lab=s}

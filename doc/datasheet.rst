@@ -98,7 +98,7 @@ The start-up fires once per ramp or rise of en. A supply dip does not re-arm it 
 PTAT output
 -----------
 
-iptat is a current proportional to absolute temperature for an on-chip temperature sensor. fb_ptat makes it from its own copy of the core's operating point. A thick-oxide PMOS pair in weak inversion shares one gate: MA (two units, diode) runs at I_A and MB (sixteen units) at I_B = I_A / 4, both set by NMOS sinks that copy the core current through MPD. With a common body the difference of their source voltages is V_P = U_T ln(8 I_A / I_B) = U_T ln 32, 93 mV at 27 C. V_P sits across an rppd resistor of about 2.04 Mohm (40 segments of 0.5 x 100 um), and a flipped follower (MD) holds MB at exactly I_B, so MD carries V_P / R - I_B. A quarter of MD's current is folded into a cascoded PMOS mirror of ratio 10, which is iptat. The -I_B term is an intercept that cancels the resistor's +170 ppm/K and the pair's own slight fall of V_P / T, so the reading after a one-point calibration stays within 0.2 to 0.6 C.
+iptat is a current proportional to absolute temperature for an on-chip temperature sensor. fb_ptat makes it from its own copy of the core's operating point. A thick-oxide PMOS pair in weak inversion shares one gate: MA (two units, diode) runs at I_A and MB (sixteen units) at I_B = I_A / 4, both set by NMOS sinks that copy the core current through MPD. With a common body the difference of their source voltages is V_P = U_T ln(8 I_A / I_B) = U_T ln 32, 89.6 mV at 27 C by the equation. V_P sits across 4000 um of 0.5 um rppd (40 segments of 100 um), and a flipped follower (MD) holds MB at exactly I_B, so MD carries V_P / R - I_B. A quarter of MD's current is folded into a cascoded PMOS mirror of ratio 10, which is iptat. The -I_B term is an intercept that cancels the resistor's +170 ppm/K and the pair's own slight fall of V_P / T, so the reading after a one-point calibration stays within 0.2 to 0.6 C.
 
 The sensor reads the temperature as T = 300.15 K x iptat / iptat(27 C), with iptat(27 C) measured once per die at its supply. The error figures below are taken exactly that way, over 0 to 70 C at each corner's supply.
 
@@ -177,9 +177,9 @@ The figures below come from ``signoff run signoff/fantail_bias.toml`` of 2026-12
      - \%
      - 2
 
-Over 30 mismatch samples at typical, each die calibrated at 27 C on its own, the worst error lies between 0.31 and 2.84 C (mean 1.27 C), and 9 of the 30 dies exceed the 1.5 C row. The pair and its sinks hold the offset of V_P near 0.85 mV, about 0.4 C of sigma at 70 C. Most of the spread comes from the gain of the output path: the fold and the output mirror run in weak inversion, where a threshold offset gives a gain that drifts with U_T and that a one-point calibration cannot remove. The settling after a ramp misses at slow_1p08V_0C by 12 us, because the pair's gate is left high by the ramp and NA discharges it at I_A. At the crossings of the corners (ff transistors with wcs resistors) the one-point error reaches 1.31 C (``signoff sim`` of ptat_error on the crossings configuration, 2026-12-23 09:57 UTC), because the -I_B term tracks the resistor only as far as the corner table pairs them. These three are listed as open.
+Over 30 mismatch samples at typical, each die calibrated at 27 C on its own, the worst error lies between 0.31 and 2.84 C (mean 1.27 C), and 9 of the 30 dies exceed the 1.5 C row. The pair and its sinks give 0.51 C of sigma at 70 C in the per-device table of the error budget (threshold probes of 2026-12-23 09:55 UTC), the output path 1.26 C. Most of the spread comes from the gain of the output path: the fold and the output mirror run in weak inversion, where a threshold offset gives a gain that drifts with U_T and that a one-point calibration cannot remove. The settling after a ramp misses at slow_1p08V_0C by 12 us, because the pair's gate is left high by the ramp and NA discharges it at I_A. At the crossings of the corners (ff transistors with wcs resistors) the one-point error reaches 1.31 C (``signoff sim`` of ptat_error on the crossings configuration, 2026-12-23 09:57 UTC), because the -I_B term tracks the resistor only as far as the corner table pairs them. These three are listed as open.
 
-The kit's rppd was checked in a trial deck before it was used: a 0.5 by 100 um segment reads 50.9 kohm at 27 C, its temperature coefficient over 0 to 70 C is +173 ppm/K, and its current noise is 4kT/R (0.57 pA/rtHz) at 1 MHz with a flicker term that reaches 3.8 pA/rtHz at 1 Hz, so the model carries both.
+The kit's rppd was checked in a trial deck before it was used (``signoff sim`` at typ_1p20V_27C, 2026-12-23 08:05 UTC): a 0.5 by 100 um segment reads 50.9 kohm at 27 C, its temperature coefficient over 0 to 70 C is +173 ppm/K, and its current noise is 4kT/R (0.57 pA/rtHz) at 1 MHz with a flicker term that reaches 3.8 pA/rtHz at 1 Hz, so the model carries both.
 
 Electrical characteristics
 --------------------------

@@ -287,7 +287,7 @@ The same review of the plan read the PTAT output and the power-down, which are n
      - high
      - The PTAT budget quoted V_X's bow from a best straight line, but the row calibrates at one point and fits iptat = k T. On that fit V_X alone is off by 0.91 C at typical, 0.67 C at slow and 5.7 C at fast.
      - Budget restated on the row's own fit, supply as a row apart, and the PTAT cell's plan to show its one-point error at fast before it is built.
-     - ``ptat`` at every corner, rows ptat_error (1 C) and ptat_line (1 C), and the drawn cell's own row in signoff/fb_ptat.toml. The fast corner's one-point error was shown before the cell was drawn (0.45 C on the schematic), and V_X was measured again on today's core (below).
+     - ``ptat`` at every corner, rows ptat_error (1 C) and ptat_line (1 C), and the drawn cell's own row in signoff/fb_ptat.toml. The fast corner's one-point error was shown on the schematic before the cell was drawn, and V_X was measured again on today's core (below).
    * - PR-2
      - high
      - A conversion resistor's temperature coefficient stays in the reading after one-point calibration: rppd's +170 ppm/K costs 2.7 C at 70 C.
@@ -297,7 +297,7 @@ The same review of the plan read the PTAT output and the power-down, which are n
      - medium
      - The 30-die PTAT row (1.5 C) cannot hold with a 1 C systematic error, because an offset on a 63 mV PTAT voltage costs 0.43 to 0.68 C per mV.
      - Systematic error at typical near 0.5 C, offset sigma near 0.25% of the PTAT voltage, and PTAT lines in the per-device table.
-     - ``ptat_error`` on 30 samples at typical (row ptat_mismatch), missed and listed in signoff/pending with three attempts (doc/attempts/ptat_mismatch_1.rst to _3.rst). The pair and sinks hold about 0.85 mV on 93 mV, but the output path's weak-inversion mirrors dominate (PV-1 below).
+     - ``ptat_error`` on 30 samples at typical (row ptat_mismatch), missed and listed in signoff/pending with three attempts (doc/attempts/ptat_mismatch_1.rst to _3.rst). The pair and sinks give 0.51 C of sigma at 70 C and the output path's weak-inversion mirrors 1.26 C (error budget, threshold probes of 2026-12-23 09:55 UTC; PV-1 below).
    * - PR-4
      - medium
      - Own power would book iptat and the PTAT cell's overhead, en_ptat driven like en leaves en low with en_ptat high untested, and iptat settling to 1% is a 3 C error.
@@ -361,7 +361,7 @@ fb_ptat's plan went to a reviewer with only the specification, the plan of the b
    * - PT-3
      - medium
      - The PTAT mismatch line asked for an offset sigma of 0.25% of V_P, three times tighter than the 1.5 C row needs with 0.5 C systematic error, and meeting it in the core would need eight times the MN1/MN2 area.
-     - The line is about 0.75% of V_P. fb_ptat makes its own V_P = U_T ln 32 (93 mV), so no core gate area was added. The pair and the sinks give about 0.85 mV of sigma together, 0.9% of V_P.
+     - The line is about 0.75% of V_P. fb_ptat makes its own V_P = U_T ln 32 (89.6 mV at 27 C by the equation), so no core gate area was added. The pair and the sinks give 0.51 C of sigma at 70 C in the error budget's per-device table (threshold probes of 2026-12-23 09:55 UTC).
      - ``ptat_error`` on 30 samples at typical (row ptat_mismatch), and the per-device table of the error budget.
    * - PV-1
      - high
@@ -409,3 +409,92 @@ fb_ptat's plan went to a reviewer with only the specification, the plan of the b
      - Held, and worse than estimated. The header's drop carried the output current back into I_B through MPD, a positive loop that the stability bench read as a loop gain negative at DC. MPD now sits on vdd behind a thick-oxide switch MPS in its drain.
      - ``stability`` (loop ptat now reads a positive DC gain of 73 dB).
 
+Review of the robust core
+-------------------------
+
+The block after the robust-core work was measured again for supply rejection, restart after dips, the sampled decks, the loop cuts, off current and layout symmetry. Only what the PTAT work touched is repaired here. The rest belongs to the restart and supply-rejection work and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RE-1
+     - high
+     - Supply ripple reaches the outputs amplified: 0.025 at DC, 0.35 at 10 kHz and a peak of 1.40 near 71 kHz at typical, and the sources rise to 3.2 at 10 MHz. The datasheet gives the DC line figure only.
+     - Not repaired yet. The gate lines want bypassing to the rail they are referred to, and the trim mirror's path must be found.
+     - None yet. Listed in signoff/pending (psr-noise).
+   * - RE-2
+     - high
+     - After a dip to 0.3 V and a 10 us return ramp the outputs settle in 108 to 119 us at typical, 70 C and 1.08 V, because cs stays charged through the dip and the start-up does not fire again.
+     - Not repaired yet. The start-up must re-arm whenever the core loses its operating point.
+     - None yet. Listed in signoff/pending (restart-after-dip).
+   * - RE-3
+     - medium
+     - Five of 120 sampled runs of startup_fast and enable stop on a time step too small, and the mismatch, temperature and line decks take the self-biased block's operating point on trust.
+     - Not repaired yet. The ptat and ptat_error decks of this round check their DC point against a transient, and the ptat decks step at 0.1 us.
+     - ``ptat`` and ``ptat_error`` for the PTAT output only. Listed in signoff/pending (sampled-decks).
+   * - RE-4
+     - medium
+     - The tree loop is cut at MNF, which CF bypasses, the loop bench's slope reads 0.71 where the loop gain is 0.733, and the failure note's floor for T leaves out two terms.
+     - Not repaired yet. The PTAT loop added this round is cut at MD's gate, where every path of it passes.
+     - ``stability`` (loop ptat). Listed in signoff/pending (tree-loop-cut).
+   * - RE-5
+     - medium
+     - With en low the block draws 23.7 nA at typical and 266 nA at fast, over 98% in fb_trim and fb_tree, whose parking devices feed the off mirrors' leakage.
+     - Not repaired yet. fb_ptat parks its own nodes with thick-oxide pull-downs and draws at most 0.88 nA with en_ptat low.
+     - ``enable`` reads 29.2, 3.5 and 310 nA (run of 2026-12-23 09:41 UTC, en_ptat high). Listed in signoff/pending (off-current).
+   * - RE-6
+     - low
+     - fb_tree's MPM and MPK sit on either side of the sources' centroid, so a horizontal gradient moves sources and sinks apart.
+     - Not repaired yet.
+     - None yet. Listed in signoff/pending (tree-layout-centroid).
+   * - RE-7
+     - note
+     - The core's positive loop multiplies every mismatch term inside it by 1/(1 - T), about 3.7.
+     - Not planned. loop_gain_margin is recorded as out of reach, and common_sigma and tc_mismatch stay listed.
+     - Rows loop_gain_margin, common_sigma and tc_mismatch, listed in signoff/pending.
+   * - RE-8
+     - low
+     - Own power is 0.977 uW at typical against the 0.8 uW stretch.
+     - Listed as a design target.
+     - Row power_stretch (0.977 uW in the run of 2026-12-23 09:41 UTC), listed in signoff/pending (power-stretch).
+
+Review of the plan for the PTAT, restart and supply-rejection work
+------------------------------------------------------------------
+
+PT-3 of this review is answered in the plan review of the PTAT output above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - PT-1
+     - high
+     - A supply-rejection row to 1 MHz fails on the sources whatever the gate lines get, because each source's drain capacitance to vdd injects 2 pi f C V / I into a load on a quiet supply (0.32 at 1 MHz).
+     - Not built yet. The row is to stop at 300 kHz, with 1 to 10 MHz and the floor in the datasheet and iptat given apart.
+     - None yet. Listed in signoff/pending (psr-noise).
+   * - PT-2
+     - high
+     - Bypassing vgp enough to hold the core's share of ripple to 0.15 at 10 kHz takes about 6.4 pF, which the injector needs 23 to 40 us to charge.
+     - Not built yet. Copies outside the core's loop are to be filtered first, and added core capacitance is held to about 2 pF on vgp. fb_ptat adds one 7.5 um^2 gate to vgp.
+     - None yet. Listed in signoff/pending (psr-noise).
+   * - PT-4
+     - medium
+     - A model settling row fitted from startup_fast and judged on the same bench cannot fail, and on the 1 ms ramp the transistors read 0 us.
+     - Not built yet. The row is to be fitted on the 10 us ramp and judged on the en rise, the dip and the hot points with an absolute band.
+     - None yet. Listed in signoff/pending (model-simulators).
+   * - PT-5
+     - medium
+     - A brownout bench with two dip levels can pass while the failure moves with the level, because cs is left about 0.2 V above the dip.
+     - Not built yet. The brownout bench is to sweep the dip level from 0 to 0.8 V in 0.1 V steps.
+     - None yet. Listed in signoff/pending (restart-after-dip).

@@ -377,8 +377,8 @@ PTAT output
 
 The row reads iptat after a one-point calibration at 27 C, as T = 300.15 K x iptat / iptat(27 C), and takes the largest error over 0 to 70 C at the corner's supply. Three terms make the systematic error, and in fb_ptat they are made to cancel rather than to be small one by one:
 
-- The pair's V_P = U_T ln 32 falls a little against T, about 0.9% of V_P / T over 0 to 70 C in trial runs of the thick-oxide pair, with little curvature and the same slope at every corner.
-- rppd's temperature coefficient stays in the reading whole. A trial deck read +173 ppm/K over 0 to 70 C for a 0.5 x 100 um segment, which alone costs about -2.5 C at 70 C.
+- The pair's V_P = U_T ln 32 falls a little against T, with little curvature and nearly the same slope at every corner, in trial runs of the thick-oxide pair while the cell was sized.
+- rppd's temperature coefficient stays in the reading whole. A trial deck (``signoff sim`` at typ_1p20V_27C, 2026-12-23 08:05 UTC) read +173 ppm/K over 0 to 70 C for a 0.5 x 100 um segment, which alone costs about -2.5 C at 70 C.
 - The flipped follower subtracts I_B (about 8% of the resistor current) from iptat. A constant subtracted current is an intercept above 0 K, which tilts the reading upwards at the hot end and cancels the two falls above. I_B is set by the length of MPD.
 
 In the run of 2026-12-23 09:41 UTC (``signoff run signoff/fantail_bias.toml``, extracted cells) the sum reads 0.20, 0.27 and 0.55 C at typical, slow and fast against the 1 C row, and the reading moves 0.27 to 0.29 C over 1.08 to 1.32 V. The cancellation rests on I_B R staying near 7.7 mV, which the corner table gives because its slow transistors come with high resistors. At ff transistors with wcs resistors the error reaches 1.31 C (``signoff sim`` of ptat_error on the crossings configuration, 2026-12-23 09:57 UTC), which is listed as open.

@@ -237,3 +237,13 @@ Cascode gates on a core node
 
 MDC and MOC first had their gates on the core's vgr. Once the cell parked its nodes at vss while off, their channels sat at 0 V under a 0.58 V gate, and the tunnelling current that vgr then fed changed the core by 0.2% at typical and 0.7% at fast_1p32V_70C between en_ptat low and high, against 0.1%. With their gates on q the cut at MD's gate read the follower loop as positive at DC, because q follows MO's current and MDC's gate moved MD's drain. The gates now sit on vcp, from the cascode bias, which no loop of the cell reaches, and the mode change reads 0.016, 0.011 and 0.052%.
 
+
+Loop gain of the PTAT follower outside the sweep
+------------------------------------------------
+
+The stability bench first stopped on the PTAT follower loop: its DC gain is 73 dB with the dominant pole near 4 Hz, so at the sweep's first point (1 Hz) the phase was no longer real. From 0.1 Hz the loop's phase margin was clear, but the extracted cell's capacitance between MD's drain and gate wiring leaves a floor near -30 dB whose phase reaches -180 degrees only above 10 GHz, so the gain margin was undecided at the top of the sweep. The sweep now runs from 0.1 Hz to 1 THz, and the loop reads 84 degrees and 25 dB.
+
+A time step too small in the PTAT decks
+---------------------------------------
+
+The ptat decks first stepped at 0.2 us, and the first transient stopped on a time step too small during the ramp at slow_1p08V_0C. A rerun with a finer step in the same control block completed, but signoff still counted the aborted run as the bench's error. The decks now step at 0.1 us throughout.

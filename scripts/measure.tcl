@@ -353,6 +353,19 @@ proc withheld {figures reasons} {
     return 1
 }
 
+# The DC point against the end of the high run: a reason when they lie more
+# than 0.1% apart, none otherwise
+proc dc_apart {dc high} {
+    set iptat [current iptat]
+    set i_dc [lindex [fb::column $dc $iptat] 0]
+    set i_high [lindex [fb::column $high $iptat] end]
+    set apart [fb::difference_pct $i_dc $i_high]
+    if {$apart > 0.1} {
+        return [list "ptat_dc.dat gives [in_na $i_dc] nA, [format %.3g $apart]% from the [in_na $i_high] nA at the end of ptat_high.dat (over 0.1%)"]
+    }
+    return {}
+}
+
 # The PTAT output: with en_ptat high from the ramp (high), raised at 300 us
 # (rise) and held low (low), then its reading over temperature and supply
 proc bench_ptat {folder} {
@@ -426,12 +439,7 @@ proc bench_ptat {folder} {
     # The DC sweeps must start from the transient's operating point
     set reasons [concat $dead_high $dead_dc]
     if {[llength $reasons] == 0} {
-        set i_dc [lindex [fb::column $dc $iptat] 0]
-        set i_high [lindex [fb::column $high $iptat] end]
-        set apart [fb::difference_pct $i_dc $i_high]
-        if {$apart > 0.1} {
-            lappend reasons "ptat_dc.dat gives [in_na $i_dc] nA, [format %.3g $apart]% from the [in_na $i_high] nA at the end of ptat_high.dat (over 0.1%)"
-        }
+        lappend reasons {*}[dc_apart $dc $high]
     }
     if {[withheld {error_c error_hi_c error_lo_c line_c} $reasons]} {
         return
@@ -472,12 +480,7 @@ proc bench_ptat_error {folder} {
         [weak_columns ptat_dc.dat $dc end $iptat_check] \
         [weak_columns ptat_temp.dat $temp min $bias_check $iptat_check]]
     if {[llength $reasons] == 0} {
-        set i_dc [lindex [fb::column $dc $iptat] 0]
-        set i_high [lindex [fb::column $high $iptat] end]
-        set apart [fb::difference_pct $i_dc $i_high]
-        if {$apart > 0.1} {
-            lappend reasons "ptat_dc.dat gives [in_na $i_dc] nA, [format %.3g $apart]% from the [in_na $i_high] nA at the end of ptat_high.dat (over 0.1%)"
-        }
+        lappend reasons {*}[dc_apart $dc $high]
     }
     if {[withheld {error_c error_hi_c error_lo_c} $reasons]} {
         return

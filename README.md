@@ -1,6 +1,6 @@
 # fantail-bias
 
-fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: V_GR near 0.60 V at typical (`function`, run of 2026-12-23 03:22 UTC) and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up brings the core up from a ramped supply or when en rises: it injects into the core's mirror through a long limiter until a copy of the core current has charged a MIM capacitor, and then draws no current. A PTAT output iptat (about 100 nA at 27 C) serves an on-chip temperature sensor. fb_ptat makes it from its own weakly inverted PMOS pair, biased by copies of the core current, and converts V_P = U_T ln 32 (93 mV at 27 C) into current in a poly resistor. en_ptat turns it on and off.
+fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it hands out four 250 nA cascoded sinks and four 250 nA cascoded sources to the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier: the resistor is a long NMOS (MR) biased in triode, on one gate with the self-cascode MN3/MN4 that makes its gate voltage V_GR. MR and MN3/MN4 have the same width, so their thresholds cancel and the current follows the mobility, and the drift is set by two inversion levels: V_GR near 0.60 V at typical (`function`, run of 2026-12-23 03:22 UTC) and the weakly inverted pair MN1/MN2. A 6-bit trim mirror scales the core current, a wide-swing bias sets the cascode gates, and a start-up brings the core up from a ramped supply or when en rises: it injects into the core's mirror through a long limiter until a copy of the core current has charged a MIM capacitor, and then draws no current. A PTAT output iptat (about 100 nA at 27 C) serves an on-chip temperature sensor. fb_ptat makes it from its own weakly inverted PMOS pair, biased by copies of the core current, and converts V_P = U_T ln 32 (89.6 mV at 27 C by the equation) into current in a poly resistor. en_ptat turns it on and off.
 
 Everything is devices of the kit (sg13_lv_nmos, sg13_lv_pmos, thick-oxide sg13_hv_nmos and sg13_hv_pmos in the PTAT cell, two cap_cmim and an rppd resistor). The leaf cells are xschem schematics and the top level is hand-written SPICE.
 

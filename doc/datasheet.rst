@@ -102,7 +102,7 @@ iptat is a current proportional to absolute temperature for an on-chip temperatu
 
 The sensor reads the temperature as T = 300.15 K x iptat / iptat(27 C), with iptat(27 C) measured once per die at its supply. The error figures below are taken exactly that way, over 0 to 70 C at each corner's supply.
 
-en_ptat high with en high turns the cell on. Either pin low opens a thick-oxide header in front of every branch of the cell and holds the pair's gate low, so that at the next turn-on MA charges it from below. The cell loads the core with one gate, MPD's on vgp, and the cascode bias with gates on vcn and vcp, so the bias outputs do not move when en_ptat toggles (row ptat_mode). While the cell is off, thick-oxide pull-downs park every node behind the header at vss. Own power is specified with en_ptat low, and iptat is subtracted like a source output when it is on.
+en_ptat high with en high turns the cell on. Either pin low opens a thick-oxide header in front of every branch of the cell and holds the pair's gate low, so that at the next turn-on MA charges it from below. The cell loads the core with one gate, MPD's on vgp, and the cascode bias with gates on vcn and vcp, so the settled bias outputs differ by at most 0.1% between en_ptat low and high (row ptat_mode). Each toggle of en_ptat disturbs the bias outputs before they settle, so en_ptat should be switched while the biased circuits are idle. While the cell is off, thick-oxide pull-downs park every node behind the header at vss. Own power is specified with en_ptat low, and iptat is subtracted like a source output when it is on.
 
 The figures below come from ``signoff run signoff/fantail_bias.toml`` of 2026-12-23 09:41 UTC on the extracted cells (benches ``ptat``, ``ptat_error`` and ``compliance``). iptat is given at each corner's own temperature and supply.
 
@@ -146,7 +146,7 @@ The figures below come from ``signoff run signoff/fantail_bias.toml`` of 2026-12
      - 97.8
      - nA
      - 100
-   * - Largest change of a bias output when en_ptat toggles
+   * - Largest change of a bias output between en_ptat low and high, both settled
      - 0.016
      - 0.011
      - 0.052

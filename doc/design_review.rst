@@ -408,6 +408,11 @@ fb_ptat's plan went to a reviewer with only the specification, the plan of the b
      - MPD sat on the switched rail vddp while vgp is referred to vdd.
      - Held, and worse than estimated. The header's drop carried the output current back into I_B through MPD, a positive loop that the stability bench read as a loop gain negative at DC. MPD now sits on vdd behind a thick-oxide switch MPS in its drain.
      - ``stability`` (loop ptat now reads a positive DC gain of 73 dB).
+   * - PV-10
+     - medium
+     - Measured after the review: toggling en_ptat couples gate charge into vgp, vcn and vcp, disturbing the bias outputs.
+     - The datasheet claims only settled outputs and advises toggling en_ptat while biased circuits idle.
+     - No row covers it.
 
 Review of the robust core
 -------------------------

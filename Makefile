@@ -64,11 +64,15 @@ model-params:
 test:
 	tclsh tests/all.tcl
 
+# Every run, then the list of what is not met or not built yet
 check: test netlist layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "== not met or not built yet (signoff/pending)"; \
+	sed '/^#/d;/^$$/d' signoff/pending || status=1; \
+	exit $$status
 
 # Datasheet curves from one signoff run into doc/, with matplotlib in its own venv because CI never draws plots
 PLOTS_VENV := build/plots-venv

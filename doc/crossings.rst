@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The locked corners pair slow transistors with low supply and cold, and fast ones with high supply and hot. These runs cross them, each block's shortest bench once. They are made by ``make crossings`` (scripts/crossings.tcl, which writes this file) with ``signoff sim`` on signoff/crossings/crossings.toml, outside CI. Every figure below comes from that one run.
+The locked corners pair slow transistors with low supply and cold, and fast ones with high supply and hot. These runs cross them, each block's shortest bench once. They are made by ``make crossings`` (scripts/crossings.tcl, which writes this file) with ``signoff sim`` on signoff/crossings/crossings.toml, outside CI. Every figure below comes from that one run, started 2026-12-23 19:32 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -74,75 +74,90 @@ The locked corners pair slow transistors with low supply and cold, and fast ones
    * - enable
      - fast_1p32V_70C at vdd=1.08
      - en low, then high, fast and hot at 1.08 V
-     - off_max_na 0.1427, off_supply_na 217.3, final_na 335.3, on_settle_us 51.64
+     - off_max_na 0.1431, off_supply_na 232, final_na 335.2, on_settle_us 50.55
      - met (off_max_na met, on_settle_us met, final_na met)
    * - enable
      - slow_1p08V_0C
      - en low, then high, slow and cold at 1.08 V
-     - off_max_na 0.003993, off_supply_na 2.582, final_na 336.6, on_settle_us 68.81
+     - off_max_na 0.005966, off_supply_na 3.454, final_na 336.6, on_settle_us 70.27
      - met (off_max_na met, on_settle_us met, final_na met)
    * - enable
      - typ_1p20V_27C at temp=70 vdd=1.08
      - en low, then high, typical, hot at 1.08 V
-     - off_max_na 0.05019, off_supply_na 83.49, final_na 339.8, on_settle_us 41.91
+     - off_max_na 0.07236, off_supply_na 87.78, final_na 339.7, on_settle_us 41.04
      - met (off_max_na met, on_settle_us met, final_na met)
    * - enable
      - slow_1p08V_0C at temp=70
      - en low, then high, slow and hot at 1.08 V
-     - off_max_na 0.02486, off_supply_na 33.01, final_na 337.9, on_settle_us 65
+     - off_max_na 0.05378, off_supply_na 34.45, final_na 337.9, on_settle_us 67.68
      - met (off_max_na met, on_settle_us met, final_na met)
    * - enable
      - fast_1p32V_70C at temp=0
      - en low, then high, fast and cold at 1.32 V
-     - off_max_na 0.03332, off_supply_na 51.45, final_na 338.5, on_settle_us 71.11
+     - off_max_na 0.07387, off_supply_na 78.39, final_na 338.4, on_settle_us 72.66
      - met (off_max_na met, on_settle_us met, final_na met)
    * - startup_fast
      - typ_1p20V_27C at temp=70 vdd=1.08
      - 10 us ramp, typical, hot at 1.08 V
-     - final_na 251.7, settle_us 51.89, idle_na 0.0528
+     - final_na 251.6, settle_us 54.9, idle_na 0.05279
      - met (settle_us met, final_na met, idle_na met)
    * - startup_fast
      - slow_1p08V_0C at temp=70
      - 10 us ramp, slow and hot at 1.08 V
-     - final_na 250.2, settle_us 35.02, idle_na 0.01974
+     - final_na 250.2, settle_us 37.74, idle_na 0.01975
      - met (settle_us met, final_na met, idle_na met)
    * - startup_fast
      - fast_1p32V_70C at temp=0
      - 10 us ramp, fast and cold at 1.32 V
-     - final_na 250.8, settle_us 61.4, idle_na 0.04686
+     - final_na 250.9, settle_us 63.13, idle_na 0.04685
      - met (settle_us met, final_na met, idle_na met)
    * - startup_fast
      - fast_1p32V_70C at temp=0 vdd=1.08
      - 10 us ramp, fast and cold at 1.08 V
-     - final_na 249.7, settle_us 55.55, idle_na 0.04186
+     - final_na 249.6, settle_us 56.37, idle_na 0.04185
      - met (settle_us met, final_na met, idle_na met)
    * - startup_slow
      - typ_1p20V_27C at temp=70 vdd=1.08
      - 1 ms ramp, typical, hot at 1.08 V
-     - final_na 251.7, settle_us 0, idle_na 0.0528
+     - final_na 251.6, settle_us 0, idle_na 0.05279
      - met (settle_us met, final_na met, idle_na met)
    * - startup_slow
      - slow_1p08V_0C at temp=70
      - 1 ms ramp, slow and hot at 1.08 V
-     - final_na 250.2, settle_us 0, idle_na 0.01975
+     - final_na 250.2, settle_us 0, idle_na 0.01974
      - met (settle_us met, final_na met, idle_na met)
    * - startup_slow
      - fast_1p32V_70C at temp=0 vdd=1.08
      - 1 ms ramp, fast and cold at 1.08 V
-     - final_na 249.7, settle_us 0, idle_na 0.04187
+     - final_na 249.6, settle_us 0, idle_na 0.04185
      - met (settle_us met, final_na met, idle_na met)
    * - startup_slow
      - fast_1p32V_70C at vdd=1.08
      - 1 ms ramp, fast and hot at 1.08 V
-     - final_na 248.6, settle_us 0, idle_na 0.2461
+     - final_na 248.5, settle_us 0, idle_na 0.2461
      - met (settle_us met, final_na met, idle_na met)
    * - supply_dip
      - slow_1p08V_0C
      - dip to 0.3 V for 20 us, slow and cold
-     - final_na 249.3, settle_us 63.09
+     - final_na 249.3, settle_us 65.52, idle_na 0.01435
      - met (final_na met)
    * - supply_dip
      - fast_1p32V_70C
      - dip to 0.3 V for 20 us, fast and hot
-     - final_na 249.8, settle_us 92.48
+     - final_na 249.9, settle_us 94.75, idle_na 0.2575
      - met (final_na met)
+   * - ptat_error
+     - ss_1p08V_0C_bcs
+     - PTAT error, ss transistors, bcs resistors
+     - error_c 0.9904, error_hi_c 0.3498, error_lo_c -0.9904
+     - met (error_c met)
+   * - ptat_error
+     - ff_1p32V_70C_wcs
+     - PTAT error, ff transistors, wcs resistors
+     - error_c 1.311, error_hi_c 1.29, error_lo_c -1.311
+     - missed (error_c missed)
+   * - ptat_error
+     - typ_1p20V_27C at temp=70 vdd=1.08
+     - PTAT error, typical at 1.08 V
+     - error_c 0.2063, error_hi_c 0.05892, error_lo_c -0.2063
+     - met (error_c met)

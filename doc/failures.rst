@@ -247,3 +247,8 @@ A time step too small in the PTAT decks
 ---------------------------------------
 
 The ptat decks first stepped at 0.2 us, and the first transient stopped on a time step too small during the ramp at slow_1p08V_0C. A rerun with a finer step in the same control block completed, but signoff still counted the aborted run as the bench's error. The decks now step at 0.1 us throughout.
+
+A time step too small in the supply dip deck
+--------------------------------------------
+
+In the first crossings run after fb_ptat joined the block (``make crossings`` started 2026-12-23 19:10 UTC), the ``supply_dip`` deck at slow_1p08V_0C stopped on a time step too small at vdd during the supply's return ramp. That deck still stepped at 0.2 us. It now steps at 0.1 us, as the PTAT decks do, and at slow_1p08V_0C it completes, with the outputs back within 1% 65.5 us after the ramp (``signoff sim`` of supply_dip on signoff/fantail_bias.toml, 2026-12-23 19:30 UTC).

@@ -96,6 +96,7 @@ proc verdict {bench figures} {
     return [list [expr {$missed ? "missed" : "met"}] [join $judged {, }]]
 }
 
+set started [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
 set rows {}
 set any_missed 0
 foreach run $runs {
@@ -118,7 +119,7 @@ foreach run $runs {
 
 set out [open doc/crossings.rst w]
 puts $out "Corner crossings\n================\n"
-puts $out "The locked corners pair slow transistors with low supply and cold, and fast ones with high supply and hot. These runs cross them, each block's shortest bench once. They are made by ``make crossings`` (scripts/crossings.tcl, which writes this file) with ``signoff sim`` on signoff/crossings/crossings.toml, outside CI. Every figure below comes from that one run.\n"
+puts $out "The locked corners pair slow transistors with low supply and cold, and fast ones with high supply and hot. These runs cross them, each block's shortest bench once. They are made by ``make crossings`` (scripts/crossings.tcl, which writes this file) with ``signoff sim`` on signoff/crossings/crossings.toml, outside CI. Every figure below comes from that one run, started $started.\n"
 puts $out ".. list-table::\n   :header-rows: 1\n\n   * - Bench\n     - Corner\n     - Case\n     - Figures\n     - Result"
 foreach row $rows {
     lassign $row bench corner what shown result

@@ -7,7 +7,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 450u
+tran 0.1u 450u
 wrdata supply_dip.dat v(vdd) i(vm_isnk_lna) i(vm_isnk_mix) i(vm_isnk_vco) i(vm_isnk_bb) i(vm_isrc_lna) i(vm_isrc_mix) i(vm_isrc_vco) i(vm_isrc_bb) i(vm_startup)
 .endc
 .end

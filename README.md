@@ -114,7 +114,7 @@ The drawn cells take 9036 um^2 (fb_core), 2700 um^2 (fb_startup), 1147 um^2 (fb_
 
 <!-- end generated: cells -->
 
-Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending` with its figure and reason. The datasheet is `doc/datasheet.rst`, with its curves drawn by `make plots`. The corner crossings are in `doc/crossings.rst`, the error budget in `doc/error_budget.rst`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending` with its figure and reason, and `make check` prints that list after its runs. The datasheet is `doc/datasheet.rst`, with its curves drawn by `make plots`. The corner crossings are in `doc/crossings.rst`, the error budget in `doc/error_budget.rst`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
 ## Feedback loops
 

@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= typ_1p20V_27C
 RUN ?= build/signoff/fantail_bias
 
-.PHONY: all netlist layout layout-png function test check bench crossings op tables plots model-params clean
+.PHONY: all netlist layout layout-png latchup function test check bench crossings op tables plots model-params clean
 
 all: function
 
@@ -64,9 +64,17 @@ model-params:
 test:
 	tclsh tests/all.tcl
 
+# The latch-up rule LU.b on every part of N+Activ of each drawn cell: the
+# kit's deck passes a device when any part of it is near a tie
+latchup: layout
+	$(PYTHON_EXE) scripts/latchup.py $(LAYOUTS)
+
 # Every run, then the list of what is not met or not built yet
 check: test netlist layout
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; \
+	echo "== latch-up tie distance of the drawn cells (LU.b, scripts/latchup.py)"; \
+	$(PYTHON_EXE) scripts/latchup.py $(LAYOUTS) || status=1; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \

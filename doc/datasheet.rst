@@ -3,7 +3,7 @@ fantail-bias datasheet
 
 fantail-bias is a nanopower current reference with a bias distribution tree for a low-power radio on IHP SG13G2. From one 1.2 V supply it delivers four 250 nA cascoded sinks and four 250 nA cascoded sources, for the LNA, mixer, VCO and baseband. The reference is a resistorless beta multiplier whose resistor is a long NMOS in triode (MR), driven by the self-cascode MN3/MN4, so the mobility's fall with temperature is balanced by the rise of MR's overdrive as the threshold falls. A 6-bit mirror trims the output to 250 nA at 27 C and 1.2 V, and an enable pin holds the whole block off.
 
-The block is built only of the PDK's devices: sg13_lv_nmos and sg13_lv_pmos, thick-oxide sg13_hv_nmos and sg13_hv_pmos in the PTAT cell, two cap_cmim (the start-up's timing capacitor and the tree loop's compensation) and the PTAT cell's rppd resistor. Its six leaf cells are drawn, and every figure below that says extracted was simulated on the cells' extracted netlists with the estimated wire loads between them.
+The block is built only of the PDK's devices: sg13_lv_nmos and sg13_lv_pmos, thick-oxide sg13_hv_nmos and sg13_hv_pmos in the PTAT cell, two cap_cmim (the start-up's timing capacitor and the tree loop's compensation) and the PTAT cell's rppd resistor. Its six leaf cells are drawn, and every figure below that says extracted was simulated on the cells' extracted netlists with the estimated wire loads between them. In every drawn cell each part of N+Activ in the p-well lies within 20 um of a substrate tie, the kit's latch-up rule LU.b, as ``make latchup`` measures it on every part of a device rather than on any part as the kit's KLayout deck does.
 
 Block diagram
 -------------

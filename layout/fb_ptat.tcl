@@ -247,6 +247,7 @@ set nwell_low [expr {$track($boundary,low,vss) + 1.5}]
 set right 0
 for {set i 0} {$i < $count} {incr i} {
     set x $x0
+    set edges($i) [list $x]
     foreach unit $rowunits($i) {
         lassign $unit name type w l d g s
         set x [expr {$x + $w / 2.0 + 1.1}]
@@ -255,6 +256,7 @@ for {set i 0} {$i < $count} {incr i} {
         hook [expr {$i + 1}] low $d [pad $name d]
         hook [expr {$i + 1}] low $g [pad $name g]
         set x [expr {$x + $w / 2.0 + 1.1}]
+        lappend edges($i) $x
     }
     set row_right($i) $x
     set right [expr {max($right, $x)}]
@@ -321,6 +323,33 @@ for {set i 0} {$i <= $count} {incr i} {
         }
     }
 }
+# The sinks of N1 are 50 um long, so their middles lie over 20 um from the
+# vss ties of the channels at their ends (latch-up rule LU.b). A substrate tie
+# runs up every gap of the row and past both end units, from the vss tie below
+# to the one above (both reach the outer columns), so every unit of the matched sinks has the same ties beside
+# it. Each column keeps 0.43 um from the gate poly (Gat.d 0.07) and its pSD
+# 0.65 um from the channel (pSD.j 0.3); it has no via, so metal2 stays clear.
+proc vss_track {channel} {
+    global track
+    foreach half {low high} {
+        if {[info exists track($channel,$half,vss)]} {return $track($channel,$half,vss)}
+    }
+    error "channel $channel has no vss track"
+}
+foreach i {0} {
+    set y1 [vss_track $i]
+    set y2 [vss_track [expr {$i + 1}]]
+    foreach y [list $y1 $y2] {
+        tie psubdiff psubdiffcont [expr {[lindex $edges($i) 0] - 0.3}] [expr {$y - 0.3}] \
+            [expr {[lindex $edges($i) end] + 0.3}] [expr {$y + 0.3}]
+    }
+    foreach x $edges($i) {
+        rect psubdiff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        rect psubdiffcont [expr {$x - 0.23}] [expr {$y1 + 0.07}] [expr {$x + 0.23}] [expr {$y2 - 0.07}]
+        rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    }
+}
+
 foreach net $nets {
     set ys [lsort -real $spine_y($net)]
     wire metal4 $spine($net) [lindex $ys 0] $spine($net) [lindex $ys end]

@@ -308,7 +308,7 @@ def write_captions(outdir, run_line):
                      "pictured by make layout-png.\n\n")
         handle.write(".. figure:: layout_fb_ptat.png\n\n   Layout of fb_ptat as drawn by layout/fb_ptat.tcl, "
                      "pictured by make layout-png: the PTAT pair's array of thick-oxide units with dummies, the sink, "
-                     "follower and output-mirror rows, and the rppd resistor of 40 segments at the right.\n")
+                     "follower and output-mirror rows, a substrate tie beside every unit of the 50 um sinks, and the rppd resistor of 40 segments at the right.\n")
     print(f"wrote {path}")
 
 

@@ -114,6 +114,8 @@ The drawn cells take 9036 um^2 (fb_core), 2700 um^2 (fb_startup), 1147 um^2 (fb_
 
 <!-- end generated: cells -->
 
+Every part of N+Activ in the p-well of each drawn cell lies within the 20 um of the kit's latch-up rule LU.b of a substrate tie; in fb_ptat the 50 um sinks have a tie column beside every unit for it. `make check` measures the largest such distance of each cell with `scripts/latchup.py`, because the kit's KLayout deck, which `signoff` runs, passes a device when any part of it is within reach of a tie.
+
 Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending` with its figure and reason, and `make check` prints that list after its runs. The datasheet is `doc/datasheet.rst`, with its curves drawn by `make plots`. The corner crossings are in `doc/crossings.rst`, the error budget in `doc/error_budget.rst`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
 ## Feedback loops
@@ -133,7 +135,7 @@ The equations, the fit and the parameter file's format are described in the data
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Tcl 8.6 with tcltest and tcllib, GNU make, and `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in the pending list the verdict is SIGNOFF OPEN at best. The PTAT cell's layout script adds the resistor's EXTBlock marker with the klayout module of `$PYTHON_EXE`, which `make layout` therefore needs. `make plots` also needs Python 3 with venv, and installs matplotlib from the Python package index into `build/plots-venv`; CI draws no plots.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Tcl 8.6 with tcltest and tcllib, GNU make, and `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in the pending list the verdict is SIGNOFF OPEN at best. The PTAT cell's layout script adds the resistor's EXTBlock marker with the klayout module of `$PYTHON_EXE`, which `make layout` therefore needs, and `make check` reads the drawn cells with it for the latch-up distance. `make plots` also needs Python 3 with venv, and installs matplotlib from the Python package index into `build/plots-venv`; CI draws no plots.
 
 ## Use
 
@@ -142,10 +144,11 @@ On a fresh machine, from the top of a clone:
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics and runs the function bench at typical, printing its figures as a table |
-| `make check` | what CI runs: the tcltest cases, then `signoff run` on each configuration in `signoff/` |
+| `make check` | what CI runs: the tcltest cases, the latch-up distance of the drawn cells, then `signoff run` on each configuration in `signoff/` |
 | `make test` | the tcltest cases of the measurement and table scripts, and the model's testbench in Icarus |
 | `make bench BENCH=line CORNER=slow_1p08V_0C` | one bench at one corner |
 | `make layout` | runs the Magic script of each cell in `layout/` and writes its GDS in `build/layout/` |
+| `make latchup` | the largest distance from any part of N+Activ in the p-well to a substrate tie in each drawn cell, against the 20 um of LU.b |
 | `make op CORNER=fast_1p32V_70C` | every core device's current, gm/I and V_DS - V_DSsat, and the core's change for a 1 mV threshold step, on the schematic |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the corners, written to `doc/crossings.rst` |
 | `make layout-png` | the layout pictures in `doc/`, drawn with the klayout module of `$PYTHON_EXE` |
@@ -162,9 +165,9 @@ On a fresh machine, from the top of a clone:
 | `xschem/` | the six leaf cells (fb_core, fb_startup, fb_cascode_bias, fb_trim, fb_tree, fb_ptat), schematic and symbol |
 | `spice/` | `fantail_bias.spice`, the top level, with estimated wire loads between blocks |
 | `tb/` | benches as plain ngspice decks, and the next-stage load |
-| `scripts/` | Tcl measurement, trim search, the model bench, the stability bench with its loop-gain procedures, the table generator and printer, and the plot script |
+| `scripts/` | Tcl measurement, trim search, the model bench, the stability bench with its loop-gain procedures, the table generator and printer, the plot script, and the latch-up distance of the drawn cells |
 | `model/` | the real-number model, its testbench, its temperature sweep for the model bench, and the parameter files |
-| `tests/` | tcltest cases (measurement, loop gain, tables, and the model's testbench run in Icarus), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a start-up schematic slip, MN4 shorted in the core's layout, a trim unit on the wrong drain) |
+| `tests/` | tcltest cases (measurement, loop gain, tables, latch-up distance, and the model's testbench run in Icarus), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a start-up schematic slip, MN4 shorted in the core's layout, a trim unit on the wrong drain) |
 | `layout/` | one Magic script for each cell, placing the kit's devices by hand |
 | `signoff/` | the configurations (the whole block and each drawn cell), the locked limits copies, the pending list, and the crossings configuration in `signoff/crossings/` |
 | `doc/` | datasheet and its plots, error budget, design review table, failure notes, layout pictures |

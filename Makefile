@@ -66,14 +66,15 @@ test:
 
 # The latch-up rule LU.b on every part of N+Activ of each drawn cell: the
 # kit's deck passes a device when any part of it is near a tie
+LATCHUP := $(PYTHON_EXE) scripts/latchup.py $(LAYOUTS)
 latchup: layout
-	$(PYTHON_EXE) scripts/latchup.py $(LAYOUTS)
+	$(LATCHUP)
 
 # Every run, then the list of what is not met or not built yet
 check: test netlist layout
 	@status=0; \
 	echo "== latch-up tie distance of the drawn cells (LU.b, scripts/latchup.py)"; \
-	$(PYTHON_EXE) scripts/latchup.py $(LAYOUTS) || status=1; \
+	$(LATCHUP) || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

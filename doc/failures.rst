@@ -252,3 +252,13 @@ A time step too small in the supply dip deck
 --------------------------------------------
 
 In the first crossings run after fb_ptat joined the block (``make crossings`` started 2026-12-23 19:10 UTC), the ``supply_dip`` deck at slow_1p08V_0C stopped on a time step too small at vdd during the supply's return ramp. That deck still stepped at 0.2 us. It now steps at 0.1 us, as the PTAT decks do, and at slow_1p08V_0C it completes, with the outputs back within 1% 65.5 us after the ramp (``signoff sim`` of supply_dip on signoff/fantail_bias.toml, 2026-12-23 19:30 UTC).
+
+Sinks of the PTAT cell out of a tie's reach
+-------------------------------------------
+
+The kit's latch-up rule LU.b asks that every part of N+Activ in the p-well lie within 20 um of a substrate tie. fb_ptat's 0.3/50 um sinks (NA, ND, NB and their two dummies) had ties only in the channels at their two ends, so the middle 14.5 um of each lay up to 27.25 um from one (``make latchup`` on the layout before the fix, 2026-12-24 15:42 UTC). signoff's drc passed, because the kit's KLayout deck passes a device when any part of it reaches a grown tie. A contacted substrate column now runs up every gap of the row and past both end units, so every unit has the same ties beside it, and the farthest N+Activ of the cell is 16.64 um from a tie. ``make check`` runs ``scripts/latchup.py``, which measures every part, on all six cells.
+
+Outer tie column beside the end of a channel tie
+------------------------------------------------
+
+The first cut of those columns left the one right of the last dummy 0.2 um from the end of the channel's vss tie, against the 0.21 um of Act.b (``signoff run signoff/fb_ptat.toml --only drc,lvs``, 2026-12-24 15:44 UTC, at (43.5, 1.35)). The vss ties above and below the row now reach both outer columns, and drc passes on all six cells.

@@ -336,18 +336,16 @@ proc vss_track {channel} {
     }
     error "channel $channel has no vss track"
 }
-foreach i {0} {
-    set y1 [vss_track $i]
-    set y2 [vss_track [expr {$i + 1}]]
-    foreach y [list $y1 $y2] {
-        tie psubdiff psubdiffcont [expr {[lindex $edges($i) 0] - 0.3}] [expr {$y - 0.3}] \
-            [expr {[lindex $edges($i) end] + 0.3}] [expr {$y + 0.3}]
-    }
-    foreach x $edges($i) {
-        rect psubdiff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-        rect psubdiffcont [expr {$x - 0.23}] [expr {$y1 + 0.07}] [expr {$x + 0.23}] [expr {$y2 - 0.07}]
-        rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    }
+set y1 [vss_track 0]
+set y2 [vss_track 1]
+foreach y [list $y1 $y2] {
+    tie psubdiff psubdiffcont [expr {[lindex $edges(0) 0] - 0.3}] [expr {$y - 0.3}] \
+        [expr {[lindex $edges(0) end] + 0.3}] [expr {$y + 0.3}]
+}
+foreach x $edges(0) {
+    rect psubdiff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect psubdiffcont [expr {$x - 0.23}] [expr {$y1 + 0.07}] [expr {$x + 0.23}] [expr {$y2 - 0.07}]
+    rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
 foreach net $nets {
